@@ -1,0 +1,41 @@
+# ==============================================================================
+# Makefile  Build, simulate and test the regulating rectifier
+# ==============================================================================
+
+SHELL      := /bin/bash
+PDK_ROOT   ?= /opt/pdk
+PDK        ?= sky130A
+XSCHEMRC   := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+CONFIG     := signoff/rectreg.toml
+LEAVES     := rectreg_bridge rectreg_comparator rectreg_amplifier \
+              rectreg_ladder rectreg_bias
+NETLISTS   := $(LEAVES:%=build/netlist/%.spice)
+
+export PDK_ROOT PDK
+
+.PHONY: all netlists sim test clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+# Leaf netlists
+# Each xschem run gets its own undo store, because runs that start together
+# can otherwise exit with no netlist.
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; set top_is_subckt 1' \
+	  -o $(@D) -N $(@F) $< > $@.log 2>&1
+	@grep -q '^\.subckt $*' $@ || { cat $@.log; rm -f $@; exit 1; }
+
+# Main job: the whole macro at typical
+sim: netlists
+	signoff sim $(CONFIG) function --corner tt
+
+# Tests of the project's measures and scripts
+test:
+	tclsh tests/all.tcl
+
+clean:
+	rm -rf build

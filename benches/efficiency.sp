@@ -1,0 +1,46 @@
+* rectreg efficiency bench
+* ------------------------------------------------------------------------------
+* efficiency.sp  Load power over coil power in steady state
+* ------------------------------------------------------------------------------
+
+.include $ROOT/spice/rectreg.spice
+.include $ROOT/benches/fixture.spice
+
+.param iload        = 5m
+.param code         = 16
+.param vstart       = {0.97 * 3.3}
+.param vpreset      = 1.8
+.param vpreset_comp = 1.8
+
+* coil and macro
+Xcoil    AC1      AC2      coil voc={vdd}
+Vac1     AC1      AC1P     0
+Vac2     AC2      AC2P     0
+Xdut     AC1P AC2P VOUTP VDDP VREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 0 rectreg
+
+* rail, pin currents and load
+Vout     RAIL     VOUTP    0
+Vdd      RAIL     VDDP     0
+Xcap     RAIL     0        railcap vinit={vstart}
+Vload    RAIL     LOAD     0
+Iload    LOAD     0        {iload}
+
+* reference and trim
+Xref     VREF     0        reference
+Xtrim    TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 RAIL 0 trimcode code={code}
+
+* Start 3 percent low with the loop preset, because the bridge cannot pull the
+* rail down from above its set point. vpreset_comp is kept for the amplifier's
+* compensation node and joins the .ic line once that node has a fixed name.
+.ic v(RAIL)={vstart} v(xdut.vctrl)={vpreset}
+
+.tran 1n 14u uic
+.save v(RAIL) v(AC1P) v(AC2P) i(Vac1) i(Vac2) i(Vload) v(xdut.g1) v(xdut.g2) v(xdut.vctrl)
+
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata efficiency.txt v(RAIL) v(AC1P) v(AC2P) i(Vac1) i(Vac2) i(Vload) v(xdut.g1) v(xdut.g2) v(xdut.vctrl)
+.endc
+.end

@@ -1,0 +1,49 @@
+* rectreg load step bench
+* ------------------------------------------------------------------------------
+* loadstep.sp  Rail droop and ringing for a 0.5 to 5 mA step
+* ------------------------------------------------------------------------------
+
+.include $ROOT/spice/rectreg.spice
+.include $ROOT/benches/fixture.spice
+
+.param ilow         = 0.5m
+.param ihigh        = 5m
+.param tstep        = 6u
+.param tedge        = 5n
+.param code         = 16
+.param vstart       = {0.97 * 3.3}
+.param vpreset      = 1.8
+.param vpreset_comp = 1.8
+
+* coil and macro
+Xcoil    AC1      AC2      coil voc={vdd}
+Vac1     AC1      AC1P     0
+Vac2     AC2      AC2P     0
+Xdut     AC1P AC2P VOUTP VDDP VREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 0 rectreg
+
+* rail, pin currents and stepped load
+Vout     RAIL     VOUTP    0
+Vdd      RAIL     VDDP     0
+Xcap     RAIL     0        railcap vinit={vstart}
+Vload    RAIL     LOAD     0
+Iload    LOAD     0        PWL(0 {ilow} {tstep} {ilow} {tstep + tedge} {ihigh})
+
+* reference and trim
+Xref     VREF     0        reference
+Xtrim    TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 RAIL 0 trimcode code={code}
+
+* Start 3 percent low with the loop preset, because the bridge cannot pull the
+* rail down from above its set point. vpreset_comp is kept for the amplifier's
+* compensation node and joins the .ic line once that node has a fixed name.
+.ic v(RAIL)={vstart} v(xdut.vctrl)={vpreset}
+
+.tran 1n 14u uic
+.save v(RAIL) i(Vload) v(xdut.g1) v(xdut.g2)
+
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata loadstep.txt v(RAIL) i(Vload) v(xdut.g1) v(xdut.g2)
+.endc
+.end

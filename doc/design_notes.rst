@@ -1,0 +1,99 @@
+==============================================================================
+kavi-rectreg design notes
+==============================================================================
+
+1 Design failures
+==============================================================================
+
+Each note gives a failure met while building the first cut, its cause and the
+fix. Figures come from schematic simulations at tt unless a corner is named.
+
+1.1 Comparator disarmed without a pulse
+------------------------------------------------------------------------------
+
+On a slow rise through the turn-on threshold the on-latch started to set, its
+inverted output disarmed the comparator through the arming node, and the set
+path opened before the latch had flipped. The comparator then stayed disarmed
+for the rest of the half-cycle with no pulse. The arming node also floated
+between events and was pulled up by coupling from the set stack.
+
+The disarm now comes from the on-state delayed by the blanking chain, so the
+latch has settled before the set path opens, and the arming node has a weak
+keeper.
+
+1.2 Well droop during conduction
+------------------------------------------------------------------------------
+
+In the first open-loop run the well W of the conducting pass device fell to
+2.6 to 2.9 V while its coil terminal sat at 3.5 to 3.7 V, a forward bias of up
+to 1 V on the source junction. The pass gate couples the well down as it falls
+by 4 V at turn-on, and neither cross-coupled well switch conducts while the
+coil terminal is within a threshold of VDD.
+
+A PMOS in each comparator now feeds W from VDD from turn-on until the
+comparator re-arms, through a second level shifter. Its pull-down is driven
+from the on-state as well as from the disarmed state, so that it conducts from
+the turn-on edge and not 2 ns later. The remaining droop during conduction has
+not yet been measured as a figure and stands pending.
+
+1.3 Threshold range too narrow
+------------------------------------------------------------------------------
+
+With a 4/1 um shift transconductor and a shift gain of one, the threshold moved
+by only 0.4 V over the amplifier's range, because the device's gate-source
+voltage took most of the control voltage. The rail then climbed to 3.40 V at
+4.5 V even at the high end. The transconductor is now 20/1 um and its
+degeneration half of the sense resistor, a shift gain of two.
+
+1.4 Trim code decoding in the testbench
+------------------------------------------------------------------------------
+
+A behavioural source that decoded the trim code with floor() inside its
+expression gave nonsense levels (tens of volts), so the ladder saw code 0 and
+the rail settled near 3.10 V. The bits are now decoded in .param lines with
+int(), checked on code 21.
+
+1.5 Overshoot from an unset compensation node
+------------------------------------------------------------------------------
+
+With only the amplifier output preset, the compensation capacitor started
+empty and held the output at the most-conduction clamp. The rail then
+overshot to 3.44 V and bled down at the quiescent rate, far outside any
+settled window. The testbenches now preset the compensation node (RCM) with
+the output.
+
+1.6 Time step failures at 5.0 V
+------------------------------------------------------------------------------
+
+At 5.0 V the whole-macro transient stopped with a time step too small at the
+VDD pin source after 0.75 to 7 us. The comparator logic holds several nodes
+that no device drives while both sides of a stack are off (the set and reset
+stacks and the level shifter legs). A shunt of 1 Tohm on every node
+(rshunt=1e12) removes the failure. It is far below any junction leakage of the
+kit at these nodes, so it does not change the circuit.
+
+1.7 Light-load pulses every half-cycle
+------------------------------------------------------------------------------
+
+Near the light-load set point the loop places the turn-on near the coil peak,
+and the positive turn-off offset ends each pulse early. The loop then
+regulates with a short pulse in every half-cycle instead of skipping, and each
+comparator spends its gate charge at 13.56 MHz, about 95 uA each from VDD at
+4.0 V and 0.1 mA. A larger blanking capacitor (200 fF) was tried as a minimum
+on-time to force skip mode. The rail then settled at 3.23 V at 4.0 V and
+0.1 mA with the amplifier at its most-conduction clamp, so the change was
+withdrawn. The quiescent row stays pending.
+
+2 Unmet limits and their attempts
+==============================================================================
+
+2.1 Comparator delay
+------------------------------------------------------------------------------
+
+The comparator bench measures 4.05 ns from the offset crossing to the gate at
+tt, against 1.5 ns. Attempt 1 was the first cut itself: a common-gate pair
+biased at 40 uA with 22 uA of sense current while on, an on-latch and a
+level shifter into a two-stage driver, seven stages from the input to the
+gate. The slow part is the sense node, whose current grows only with the
+input's slope near the zero, and the chain behind it. The turn-off offset
+(0.077 V) was kept small, so the delay is not hidden by turning off early.

@@ -1,0 +1,194 @@
+==============================================================================
+kavi-rectreg design review
+==============================================================================
+
+1 Scope
+==============================================================================
+
+The plan was reviewed before design work by reviewers who had no part in it
+and who were given only the specification and the plan. Each finding below is
+a failing case worked through by hand at a stated condition. A second reading
+of the plan added cases S1 to S6, and building the first cut added B1 to B4.
+Each row gives the fix in the design and the test or run that covers it. A
+row whose cover is not built yet says so, and its item stands in the pending
+list of the sign-off.
+
+2 Findings of the first review
+==============================================================================
+
+The following table lists the findings on the first plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With the driver's off level at VDD, a pass device with 5.0 V on its
+       coil terminal sees 1.7 V of source-gate voltage and conducts as a
+       diode. At 0.1 mA the rail then climbs to 3.7 to 4.0 V.
+     - Blocks the trimmed rail at 5.0 V.
+     - The last driver stage swings from VSS to the well node W. While READY
+       is low an NMOS ties the gate to VDD and a series PMOS cuts the
+       driver's pull-up, so the pass device is diode-connected.
+     - ``trim`` extremes at 5.0 V and 0.1 mA, ``function`` at ff_cold.
+       The off-state pass current at 5.0 V with the gate held off is not
+       printed yet (pending).
+   * - R2
+     - A pulse that starts at the coil peak still delivers the whole falling
+       side, so light loads skip half-cycles. A worst-of-N reverse ratio
+       reads 100 percent on a skipped half-cycle.
+     - Voids the reverse row and the cycle-averaged margin.
+     - Skip mode is the light-load regime. Reverse charge is judged only in
+       half-cycles whose gate was driven, and phase margin at 4.0 V, 5 mA.
+     - ``reverse`` measure tests with a skipped half-cycle and with fewer
+       than 8 driven half-cycles, ``trim`` ripple at the extremes, ``swing``
+       run at tt.
+   * - R3
+     - The current falls at 11 to 17 mA/ns at the zero, so 5 percent allows
+       only 1.2 ns of lateness. A 3 to 5 ns comparator cannot be corrected
+       by any fixed offset.
+     - Blocks reverse charge at ss_hot.
+     - Comparator delay of 1.5 ns and a turn-off offset of 0.2 V or less,
+       with 2 ns blanking after turn-on.
+     - ``comparator`` bench (delay and offset at every corner), ``reverse``,
+       gate pulses per half-cycle in ``efficiency``. The first cut misses
+       the delay (pending).
+   * - R4
+     - At 4.0 V, 5 mA and ss_hot a 17 ohm path with 5 ns turn-on delay
+       delivers less than the load needs.
+     - Blocks the trimmed rail and the load step at ss_hot.
+     - MP 1200 um, MN 600 um, turn-on threshold reaching below zero to
+       anticipate the delay.
+     - ``efficiency`` prints the amplifier output at 4.0 V and 5 mA at
+       every corner, against its most-conduction clamp.
+   * - R5
+     - A fixed bypass switch makes the step at the major carry 30 percent
+       too large, and an inverter made the rail fall with the code.
+     - Blocks the step and span rows.
+     - Switch resistance scales with bit weight, segments at the top of the
+       upper leg, a high bit opens its switch.
+     - ``ladder`` over all 32 codes at every corner, every step printed.
+   * - R6
+     - The bridge cannot pull the rail down, so a run started above the set
+       point reads its start value.
+     - False passes on the rail, trim and quiescent rows.
+     - Steady-state runs start 3 percent low with the loop preset, and every
+       measure refuses a rail slope of 0.2 mV/us or more, or a window
+       without enough driven pulses.
+     - ``function`` and ``measure`` tests on drifting rails in both
+       directions and on a rail with no driven pulse.
+   * - R7
+     - An amplifier that stays at most conduction for 5 us after READY
+       overshoots the rail by 0.25 to 0.32 V.
+     - Blocks the start-up settling row.
+     - Amplifier output clamped to the comparators' range and leaving its
+       clamp within 2 us.
+     - ``startup`` prints the passive rail, READY level, overshoot and
+       settling time. The model row is not built yet (pending).
+   * - R8
+     - The output capacitor and the bridge output resistance reject a
+       100 kHz swing by 12 dB, not 16 dB.
+     - Costs margin on the rejection row.
+     - The loop adds at least 8 dB at 100 kHz.
+     - ``swing`` run at tt, model row pending.
+   * - R9
+     - About 100 MOS devices and 80 whole-circuit runs risk the CI time.
+     - Risks the CI aim.
+     - Budget of 100 devices and 10 s per simulated microsecond.
+     - The README records the device count, the processor time per
+       simulated microsecond and the CI wall time.
+
+3 Findings of the second review
+==============================================================================
+
+The following table lists the cases of the second reading and what became of
+each in the first cut.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - At turn-off the coil terminal is within 0.2 V of VDD, so neither
+       cross-coupled well switch conducts while the driver draws the gate
+       charge from W. The well falls until the junctions of the pass device
+       conduct.
+     - Substrate current and latch-up risk, unseen by MOS models.
+     - A PMOS in each comparator feeds W from VDD from turn-on until the
+       comparator re-arms, driven through its own level shifter.
+     - Not yet shown by a printed figure. The well droop during conduction
+       is listed in the design notes and stands pending.
+   * - S2
+     - After a turn-off near the current zero a comparator armed with a
+       threshold of -0.4 V fires again and conducts in reverse.
+     - Loses 20 percent of the charge at ss_hot, 4.0 V.
+     - One pulse per half-cycle. A comparator re-arms only when its coil
+       terminal falls below about 0.8 V.
+     - ``efficiency`` prints the most gate pulses in a half-cycle.
+   * - S3
+     - From an empty rail at 5.0 V and 0.1 mA the amplifier leaves its
+       clamp too late and the rail overshoots by about 0.5 V.
+     - Unseen by every start-up row.
+     - Not built yet. A fast path that blocks turn-on above 1 percent over
+       the set point is the planned fix.
+     - Pending: a transistor start-up run at 5.0 V and 0.1 mA.
+   * - S4
+     - Re-trimming at each corner's temperature hides drift after trim.
+     - False pass of the trimmed rail at 125 C.
+     - The trim procedure always runs at 27 C and keeps its code for the
+       extremes at the corner's temperature.
+     - ``trim`` and its tests.
+   * - S5
+     - The start-up model has no parameters for the passive phase or the
+       clamp exit, so it reports a settling time it cannot have.
+     - Blocks the model's start-up row.
+     - Not built yet (the model).
+     - Pending with the model.
+   * - S6
+     - The comparator reference devices draw from VOUT, so the VDD pin
+       current misses part of the quiescent current.
+     - False pass of the quiescent row.
+     - The comparators' reference input is wired to VDD at the top level,
+       so every control current flows through the VDD pin and VOUT carries
+       only the pass channels.
+     - ``quiescent``.
+
+4 Findings while building
+==============================================================================
+
+The following table lists the faults found in simulation of the first cut.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - The disarm signal reached the arming node before the on-latch had
+       set, so a slow crossing disarmed the comparator with no pulse.
+     - No pulse at all on a slow edge.
+     - Disarm from the delayed on-state, and a weak keeper on the arming
+       node.
+     - ``comparator`` bench.
+   * - B2
+     - Near the light-load set point the loop keeps firing short pulses every
+       half-cycle instead of skipping, so each comparator spends its gate
+       charge at 13.56 MHz.
+     - Quiescent current above its limit.
+     - Not fixed in the first cut. A minimum on-time that forces skip mode
+       is the candidate.
+     - ``quiescent`` (pending).

@@ -1,0 +1,213 @@
+# ------------------------------------------------------------------------------
+# amplifier.tcl  Figures of the error amplifier bench
+# ------------------------------------------------------------------------------
+
+namespace eval amplifier {
+    # OUT is averaged over this window just before each input reversal
+    variable window  0.5e-6
+    # OUT has left a clamp once it is this far from the clamp level
+    variable leave   0.1
+    # largest spread of OUT in the window for the clamp to count as settled
+    variable settled 0.02
+}
+
+# ==============================================================================
+# Tables
+# ==============================================================================
+
+proc amplifier::read_table {path} {
+    if {![file readable $path]} {
+        error "missing $path"
+    }
+    set channel [open $path]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    if {[llength $lines] < 2} {
+        error "no data in $path"
+    }
+
+    set names [string tolower [regexp -all -inline {\S+} [lindex $lines 0]]]
+    if {[llength [lsort -unique $names]] != [llength $names]} {
+        error "repeated column in $path"
+    }
+    set table [dict create]
+    foreach name $names {
+        dict set table $name {}
+    }
+
+    foreach line [lrange $lines 1 end] {
+        set values [regexp -all -inline {\S+} $line]
+        if {[llength $values] != [llength $names]} {
+            error "row of [llength $values] values in $path, expected [llength $names]"
+        }
+        foreach name $names value $values {
+            if {![string is double -strict $value]} {
+                error "not a number in $path: $value"
+            }
+            dict lappend table $name $value
+        }
+    }
+    return $table
+}
+
+proc amplifier::column {table name} {
+    set key [string tolower $name]
+    if {![dict exists $table $key]} {
+        error "no column $name"
+    }
+    return [dict get $table $key]
+}
+
+# ==============================================================================
+# Small-signal figures
+# ==============================================================================
+
+# value of a column at the lowest frequency of the sweep
+proc amplifier::lowest_frequency {table name} {
+    set frequencies [column $table frequency]
+    set values [column $table $name]
+    set best 0
+    for {set i 1} {$i < [llength $frequencies]} {incr i} {
+        if {[lindex $frequencies $i] < [lindex $frequencies $best]} {
+            set best $i
+        }
+    }
+    return [lindex $values $best]
+}
+
+proc amplifier::gain_db {table} {
+    set gain [lowest_frequency $table gain]
+    if {$gain <= 0} {
+        error "gain of $gain"
+    }
+    return [expr {20.0 * log10($gain)}]
+}
+
+proc amplifier::gm_us {table} {
+    set gm [lowest_frequency $table gm]
+    if {$gm <= 0} {
+        error "transconductance of $gm"
+    }
+    return [expr {$gm * 1e6}]
+}
+
+# ==============================================================================
+# Waveform helpers
+# ==============================================================================
+
+# first time after start at which values cross level, rising (+1) or falling (-1)
+proc amplifier::crossing {times values level direction start} {
+    set previous_time {}
+    foreach time $times value $values {
+        if {$time >= $start && $previous_time ne {}} {
+            set before [expr {$direction * ($previous_value - $level)}]
+            set after  [expr {$direction * ($value - $level)}]
+            if {$before < 0 && $after >= 0} {
+                return [expr {$previous_time + ($time - $previous_time)
+                              * ($level - $previous_value) / ($value - $previous_value)}]
+            }
+        }
+        set previous_time  $time
+        set previous_value $value
+    }
+    error "no crossing of $level after $start"
+}
+
+# mean, least and greatest sample between first and last
+proc amplifier::window {times values first last} {
+    set samples {}
+    foreach time $times value $values {
+        if {$time >= $first && $time <= $last} {
+            lappend samples $value
+        }
+    }
+    if {[llength $samples] == 0} {
+        error "no samples between $first and $last"
+    }
+    set sum 0.0
+    foreach value $samples {
+        set sum [expr {$sum + $value}]
+    }
+    set sorted [lsort -real $samples]
+    return [list [expr {$sum / [llength $samples]}] [lindex $sorted 0] [lindex $sorted end]]
+}
+
+# ==============================================================================
+# Clamps and clamp exit
+# ==============================================================================
+
+# The input rises once (OUT leaves the low clamp) and falls once (OUT leaves
+# the high clamp). Returns a dict of both clamp levels, both exit times in
+# seconds and the supply current in each clamp.
+proc amplifier::steps {times input output current} {
+    variable window
+    variable leave
+    variable settled
+
+    set sorted [lsort -real $input]
+    set middle [expr {([lindex $sorted 0] + [lindex $sorted end]) / 2.0}]
+    set rise [crossing $times $input $middle 1 [lindex $times 0]]
+    set fall [crossing $times $input $middle -1 $rise]
+
+    set result [dict create]
+    foreach {side reversal sign} [list low $rise 1 high $fall -1] {
+        lassign [window $times $output [expr {$reversal - $window}] $reversal] level least greatest
+        if {$greatest - $least > $settled} {
+            error "OUT not settled in the $side clamp"
+        }
+        set exit [crossing $times $output [expr {$level + $sign * $leave}] $sign $reversal]
+        lassign [window $times $current [expr {$reversal - $window}] $reversal] supply
+        dict set result clamp_$side  $level
+        dict set result exit_$side   [expr {$exit - $reversal}]
+        dict set result supply_$side $supply
+    }
+    if {[dict get $result clamp_high] - [dict get $result clamp_low] < 2 * $leave} {
+        error "OUT did not move between the clamps"
+    }
+    return $result
+}
+
+proc amplifier::worst {values} {
+    return [lindex [lsort -real $values] end]
+}
+
+# ==============================================================================
+# Figures
+# ==============================================================================
+
+proc amplifier::figures {directory} {
+    set op   [read_table [file join $directory amplifier_op.txt]]
+    set ac   [read_table [file join $directory amplifier_ac.txt]]
+    set tran [read_table [file join $directory amplifier_tran.txt]]
+
+    set step [steps [column $tran time] [column $tran v(inp_step)] \
+                  [column $tran v(out_step)] [column $tran i(vstep)]]
+    set idle [lindex [column $op i(vopen)] 0]
+
+    return [list \
+        gain_db       [gain_db $ac] \
+        gm_us         [gm_us $ac] \
+        clamp_low_v   [dict get $step clamp_low] \
+        clamp_high_v  [dict get $step clamp_high] \
+        exit_us       [expr {1e6 * [worst [list [dict get $step exit_low] [dict get $step exit_high]]]}] \
+        idd_ua        [expr {1e6 * [worst [list $idle [dict get $step supply_low] [dict get $step supply_high]]]}] \
+        low_vdd_out_v [lindex [column $op v(out_low)] 0]]
+}
+
+proc amplifier::main {} {
+    if {![info exists ::env(SIGNOFF_DIR)]} {
+        error "SIGNOFF_DIR is not set"
+    }
+    set lines {}
+    foreach {name value} [figures $::env(SIGNOFF_DIR)] {
+        lappend lines [format "%s = %.5g" $name $value]
+    }
+    puts [join $lines \n]
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[catch {amplifier::main} message]} {
+        puts stderr "amplifier: $message"
+        exit 1
+    }
+}

@@ -1,0 +1,132 @@
+# ------------------------------------------------------------------------------
+# measure.test  Tests of the shared waveform measures
+# ------------------------------------------------------------------------------
+
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts measure.tcl]
+source [file join $root tests waves.tcl]
+set folder [makeDirectory measure_cases]
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+# ------------------------------------------------------------------------------
+# Input
+# ------------------------------------------------------------------------------
+
+test load-columns {names are lower case and the scale is time} -body {
+    set path [waves::write [file join $folder ramp.txt] {v(RAIL)} {{3.0 + 1e5 * $t}} 1e-6]
+    set data [measure::load $path {v(rail)}]
+    set last [lindex [dict get $data time] end]
+    list [lsort [dict keys $data]] [near [lindex [dict get $data v(rail)] end] [expr {3.0 + 1e5 * $last}] 1e-9]
+} -result {{time v(rail)} 1}
+
+test load-missing-file {a missing file is an error} -body {
+    measure::load [file join $folder none.txt]
+} -returnCodes error -match glob -result {no waveform file *}
+
+test load-missing-vector {a required vector that is absent is an error} -body {
+    set path [waves::write [file join $folder ramp.txt] {v(rail)} {3.0} 1e-7]
+    measure::load $path {v(xdut.g1)}
+} -returnCodes error -match glob -result {*has no vector v(xdut.g1)}
+
+test load-garbled {a value that is no number is an error} -body {
+    set path [makeFile "time v(rail)\n0 3.3\n1e-9 nan?\n2e-9 3.3\n" garbled.txt $folder]
+    measure::load $path
+} -returnCodes error -match glob -result {*is not a number}
+
+test load-short-row {a row with a value missing is an error} -body {
+    set path [makeFile "time v(rail)\n0 3.3\n1e-9\n2e-9 3.3\n" short.txt $folder]
+    measure::load $path
+} -returnCodes error -match glob -result {*2 values expected}
+
+test load-empty {a header alone is no waveform} -body {
+    set path [makeFile "time v(rail)\n" empty.txt $folder]
+    measure::load $path
+} -returnCodes error -match glob -result {*holds no waveform}
+
+# ------------------------------------------------------------------------------
+# Statistics
+# ------------------------------------------------------------------------------
+
+test mean-ramp {the mean of a ramp is its midpoint} -body {
+    set time {0 1e-6 2e-6}
+    near [measure::mean $time {1.0 2.0 3.0} 0 2e-6] 2.0 1e-12
+} -result 1
+
+test mean-partial {window ends are interpolated} -body {
+    set time {0 1e-6 2e-6}
+    near [measure::mean $time {1.0 2.0 3.0} 0.5e-6 1.5e-6] 2.0 1e-12
+} -result 1
+
+test slope-sign {a falling rail gives a negative slope of the right size} -body {
+    set time {}
+    set values {}
+    for {set i 0} {$i <= 100} {incr i} {
+        lappend time [expr {$i * 1e-8}]
+        lappend values [expr {3.3 - 500.0 * $i * 1e-8}]
+    }
+    near [measure::slope $time $values 0 1e-6] -500.0 1e-6
+} -result 1
+
+test slope-dense-edge {dense samples in one place do not bend the slope} -body {
+    set time {0 1e-6 1.0001e-6 1.0002e-6 1.0003e-6 2e-6}
+    set values {0 1 1 1 1 2}
+    near [measure::slope $time $values 0 2e-6] 1e6 1e3
+} -result 1
+
+test tail-window {the window is a whole number of RF periods ending at the end} -body {
+    set time {0 10e-6}
+    lassign [measure::tail_window $time 1e-6] start stop
+    set periods [expr {($stop - $start) * 13.56e6}]
+    list [near $periods [expr {round($periods)}] 1e-6] [expr {$stop == 10e-6}] [expr {$periods >= 13.56}]
+} -result {1 1 1}
+
+test tail-window-short {a run shorter than the window is an error} -body {
+    measure::tail_window {0 1e-7} 1e-6
+} -returnCodes error -match glob -result {run too short*}
+
+# ------------------------------------------------------------------------------
+# Gate pulses and settling
+# ------------------------------------------------------------------------------
+
+test gate-count {one pulse per period is counted once} -body {
+    set path [waves::write [file join $folder gate.txt] {v(g)} {{[waves::gate $t]}} 1e-6 80]
+    set data [measure::load $path]
+    llength [measure::gate_on_times [dict get $data time] [dict get $data v(g)] 1.65 0 [expr {10 * $waves::period}]]
+} -result 10
+
+test gate-intervals {an interval lasts as long as the gate is low} -body {
+    set path [waves::write [file join $folder gate.txt] {v(g)} {{[waves::gate $t 0.1 0.25]}} 1e-6 400]
+    set data [measure::load $path]
+    set first [lindex [measure::gate_intervals [dict get $data time] [dict get $data v(g)] 1.65 0 1e-6] 0]
+    near [expr {([lindex $first 1] - [lindex $first 0]) / $waves::period}] 0.25 0.01
+} -result 1
+
+test settled-flat {a flat rail with pulses is settled} -body {
+    set path [waves::write [file join $folder flat.txt] {v(rail) v(g)} {{3.3 + 0.002 * sin(2e7 * $t)} {[waves::gate $t]}} 4e-6]
+    set data [measure::load $path]
+    set time [dict get $data time]
+    measure::require_settled $time [dict get $data v(rail)] [list [dict get $data v(g)]] 1.65 1e-6 4e-6 3
+    expr 1
+} -result 1
+
+foreach {name slope} {rising 1e3 falling -1e3} {
+    test settled-$name "a $name rail of 1 mV/us is refused" -body {
+        set path [waves::write [file join $folder drift.txt] {v(rail) v(g)} [list "3.3 + $slope * \$t" {[waves::gate $t]}] 4e-6]
+        set data [measure::load $path]
+        measure::require_settled [dict get $data time] [dict get $data v(rail)] [list [dict get $data v(g)]] 1.65 1e-6 4e-6 3
+    } -returnCodes error -match glob -result {rail unsettled*}
+}
+
+test settled-no-pulses {a flat rail with no driven pulse is refused} -body {
+    set path [waves::write [file join $folder idle.txt] {v(rail) v(g)} {3.3 3.3} 4e-6]
+    set data [measure::load $path]
+    measure::require_settled [dict get $data time] [dict get $data v(rail)] [list [dict get $data v(g)]] 1.65 1e-6 4e-6 3
+} -returnCodes error -match glob -result {only 0 gate pulses*}
+
+cleanupTests
