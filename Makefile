@@ -13,7 +13,7 @@ NETLISTS   := $(LEAVES:%=build/netlist/%.spice)
 
 export PDK_ROOT PDK
 
-.PHONY: all netlists sim test clean
+.PHONY: all netlists sim test headroom clean
 
 all: netlists
 
@@ -32,6 +32,12 @@ build/netlist/%.spice: xschem/%.sch
 # Main job: the whole macro at typical
 sim: netlists
 	signoff sim $(CONFIG) function --corner tt
+
+# Largest load held at 4.0 V, a sweep too long for CI
+HEADROOM_CORNER ?= tt
+headroom: netlists
+	signoff sim $(CONFIG) function --corner $(HEADROOM_CORNER) \
+	  --at vdd=4.0 --at iload=5m,6m,7m,8m
 
 # Tests of the project's measures and scripts
 test:

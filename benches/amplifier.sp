@@ -2,9 +2,6 @@ Error amplifier open-loop bench
 * ------------------------------------------------------------------------------
 * amplifier.sp  Gain, clamps, clamp exit and current of rectreg_amplifier
 * ------------------------------------------------------------------------------
-* Four copies of the cell run side by side, one for each test. Every copy has
-* its own supply ammeter, 2 uA bias and 1 kohm input resistors, and its output
-* drives two comparator input gates as in the macro.
 
 * ==============================================================================
 * Supplies and references
@@ -13,7 +10,7 @@ Vrail    rail     0        {vrail}
 Vlow     low      0        2.5
 Vss      vss      0        0
 Vref     ref      0        1.2
-Vmirror  mirror   0        3.0
+Vpivot   pivot    0        3.0
 Vdrive   drive    0        DC 0 AC 1
 
 * ==============================================================================
@@ -24,7 +21,7 @@ Vdrive   drive    0        DC 0 AC 1
 Vopen    rail     vdd_open  0
 Iopen    rail     bias_open 2u
 Rinn1    ref      inn_open  1k
-Ehold    hold     0         mirror out_open 1
+Ehold    hold     0         pivot out_open 1
 Lhold    hold     tap_open  1G
 Cdrive   drive    tap_open  1m
 Rinp1    tap_open inp_open  1k

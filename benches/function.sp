@@ -3,10 +3,14 @@
 .include $ROOT/spice/rectreg.spice
 .include $ROOT/benches/fixture.spice
 
-.param iload  = 2.5m
-.param code   = 16
-.param vstart = {0.97 * 3.3}
-.param vpreset = 2.9
+.param iload   = 2.5m
+.param code    = 16
+.param vstart  = {0.97 * 3.3}
+
+* Loop preset near the settled amplifier output at tt, and a longer run at
+* light load, where an overshoot bleeds off at the quiescent rate only.
+.param vpreset = {1.55 + 1.1 * (vdd - 4.0) + 40 * (5m - iload)}
+.param tstop   = {iload < 1m ? 40u : 20u}
 
 * coil and macro
 Xcoil    AC1 AC2 coil voc={vdd}
@@ -29,7 +33,7 @@ Xtrim    TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 RAIL 0 trimcode code={code}
 * rail down from above its set point.
 .ic v(RAIL)={vstart} v(xdut.vctrl)={vpreset} v(xdut.xamp.rcm)={vpreset}
 
-.tran 1n 14u uic
+.tran 1n {tstop} uic
 .save v(RAIL) v(xdut.g1) v(xdut.g2) v(xdut.vctrl) i(Vload)
 
 .control

@@ -8,8 +8,7 @@
 
 .param code         = 16
 .param vstart       = {0.97 * 3.3}
-.param vpreset      = 1.8
-.param vpreset_comp = 1.8
+.param vpreset      = {1.55 + 1.1 * (vdd - 4.0) + 40 * 5m}
 
 * coil and macro
 Xcoil    AC1      AC2      coil voc={vdd}
@@ -26,12 +25,15 @@ Xcap     RAIL     0        railcap vinit={vstart}
 Xref     VREF     0        reference
 Xtrim    TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 RAIL 0 trimcode code={code}
 
-* Start 3 percent low with the loop preset, because the bridge cannot pull the
-* rail down from above its set point. vpreset_comp is kept for the amplifier's
-* compensation node and joins the .ic line once that node has a fixed name.
-.ic v(RAIL)={vstart} v(xdut.vctrl)={vpreset}
+* Start 3 percent low with the loop and its compensation node preset near
+* their settled level at tt, because the bridge cannot pull the rail down.
+.ic v(RAIL)={vstart} v(xdut.vctrl)={vpreset} v(xdut.xamp.rcm)={vpreset}
 
-.tran 1n 14u uic
+* Damp the trapezoidal rule slightly, because the pin currents otherwise ring
+* from one time point to the next and can stall the time step.
+.option xmu=0.45
+
+.tran 1n 40u uic
 .save v(RAIL) i(Vdd) v(xdut.g1) v(xdut.g2)
 
 .control

@@ -26,6 +26,10 @@ Rload    LOAD     0        {3.3 / iload}
 Xref     VREF     0        reference
 Xtrim    TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 RAIL 0 trimcode code={code}
 
+* Damp the trapezoidal rule slightly, because the pin currents otherwise ring
+* from one time point to the next and can stall the time step.
+.option xmu=0.45
+
 .tran 1n 60u uic
 .save v(RAIL) v(xdut.ready) v(xdut.g1) v(xdut.g2) @m.xdut.xcomp1.xmbd.msky130_fd_pr__nfet_g5v0d10v5[id]
 

@@ -69,8 +69,17 @@ At 5.0 V the whole-macro transient stopped with a time step too small at the
 VDD pin source after 0.75 to 7 us. The comparator logic holds several nodes
 that no device drives while both sides of a stack are off (the set and reset
 stacks and the level shifter legs). A shunt of 1 Tohm on every node
-(rshunt=1e12) removes the failure. It is far below any junction leakage of the
+(rshunt=1e12) removes that failure. It is far below any junction leakage of the
 kit at these nodes, so it does not change the circuit.
+
+With the shunt the 5.0 V, 2.5 mA run still stalled between 10.2 and 10.5 us,
+at a firing near the coil peak where the sense node of comparator 1 crosses
+slowly. Gear integration and a tighter truncation tolerance (trtol=1) failed
+earlier in the run, at the tie device of comparator 2, and replacing that
+NMOS tie with a PMOS tie did not move the stall. A relative tolerance of 2e-3
+instead of 1e-3 runs the whole 14 us in 74 s. All sign-off runs use it, and
+the rail at tt, 4.5 V and 2.5 mA is compared between the two tolerances in the
+results of the README. The stall itself is not understood yet.
 
 1.7 Light-load pulses every half-cycle
 ------------------------------------------------------------------------------
@@ -83,6 +92,30 @@ comparator spends its gate charge at 13.56 MHz, about 95 uA each from VDD at
 on-time to force skip mode. The rail then settled at 3.23 V at 4.0 V and
 0.1 mA with the amplifier at its most-conduction clamp, so the change was
 withdrawn. The quiescent row stays pending.
+
+1.8 Loop too slow to settle in the window
+------------------------------------------------------------------------------
+
+With the amplifier's first compensation (500 kohm and 3 pF, gm times Rc of
+about 23) the rail at tt, 4.5 V and 0.1 mA overshot by 0.8 percent after the
+3 percent start, fell 0.5 percent below the set point while the integrator
+slewed back, and was still moving at 1.7 mV/us at 26 us. A faster integrator
+(1.5 Mohm and 1 pF) raised the overshoot to 1.6 percent, and 1 Mohm with 3 pF
+left a slow tail at 5 mA (0.36 mV/us at 14 to 20 us). The loop now uses
+1 Mohm and 1.5 pF (gm times Rc near 45, zero near 100 kHz), and the steady-state
+runs last 20 us, or 40 us below 1 mA, where an overshoot bleeds off at the
+quiescent rate only. All three loads at 4.0 V then settle at tt.
+
+1.9 Device count over budget
+------------------------------------------------------------------------------
+
+The first cut holds 206 MOS devices against the budget of 100: 60 in each
+comparator, 45 in the amplifier, 28 in the bias, 8 in the bridge and 5 in the
+ladder. The ladder's switches were first drawn as 31 copies of one 80/4 um
+device and are now five devices with the same widths per finger. The
+comparator's logic and the amplifier's three clamp comparators are the largest
+items. A whole-macro transient costs about 5 s of processor time per simulated
+microsecond, inside the budget of 10 s, so the count has not been reduced yet.
 
 2 Unmet limits and their attempts
 ==============================================================================

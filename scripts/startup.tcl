@@ -55,7 +55,8 @@ proc startup::figures {path} {
     }
     set ready_rail [measure::at $time $rail $t_ready]
 
-    # Before READY the gates follow VDD, so only falls after it count.
+    # Before READY the gates are only held towards VDD and swing with the
+    # coil, so only falls after READY count.
     set switched {}
     foreach gate [list $gate1 $gate2] {
         lappend switched {*}[measure::crossings $time [measure::difference $gate $rail 0.3] 0.0 fall $t_ready $last]
@@ -66,7 +67,7 @@ proc startup::figures {path} {
     set t_switch [tcl::mathfunc::min {*}$switched]
 
     # overshoot and settling on the final rail
-    lassign [measure::extremes $time $rail $t_switch $last] lowest highest
+    set highest [lindex [measure::extremes $time $rail $t_switch $last] 1]
     set t_settle [measure::settle_time $time $rail [expr {0.99 * $final}] [expr {1.01 * $final}] $first]
 
     return [dict create \

@@ -57,7 +57,7 @@ proc trim::simulate {name vdd iload code {temp ""}} {
     set bench [open [file join $root benches function.sp] r]
     set body [read $bench]
     close $bench
-    set body [string map [list \$ROOT $root function.txt $name.txt] $body]
+    set body [string map [list \$ROOT $root function.txt $data] $body]
     set lines [split $body \n]
     set title [lindex $lines 0]
 

@@ -56,7 +56,7 @@ proc quiescent_run {name args} {
     }
     set path [file join $::folder $name quiescent.txt]
     file mkdir [file dirname $path]
-    write_wave $path [dict keys $columns] [dict values $columns] 5e-6
+    write_wave $path [dict keys $columns] [dict values $columns] 10e-6
     return $path
 }
 
@@ -76,6 +76,10 @@ proc run_post {name} {
 
 test quiescent-known {mean current into VDD in uA} -body {
     near [dict get [quiescent::figures [quiescent_run good]] iq_ua] 150.0 0.01
+} -result 1
+
+test quiescent-sawtooth {skip-mode bursts every 2 us with a 1 mV/us bleed between them} -body {
+    near [dict get [quiescent::figures [quiescent_run sawtooth rail {3.301 - 1e3 * fmod($t, 2e-6)}]] iq_ua] 150.0 0.01
 } -result 1
 
 test quiescent-bleeding {a rail that bleeds by 1 mV/us is refused} -body {

@@ -63,6 +63,7 @@ C {devices/lab_pin.sym} 120 1010 0 1 {name=l29 sig_type=std_logic lab=PQ}
 C {devices/lab_pin.sym} 100 980 0 0 {name=l30 sig_type=std_logic lab=VSS}
 T {Input stage} 320 -160 0 0 0.5 0.5 {}
 L 4 320 -120 640 -120 {}
+T {Halves go A B B A with dummies, MS0 and MS1 in the same well} 320 -110 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 480 0 0 0 {name=MT0 W=8 L=2 nf=1 model=pfet_g5v0d10v5 spiceprefix=X
 comment="tail unit, five give 5 uA"}
 C {devices/lab_pin.sym} 500 30 0 1 {name=l31 sig_type=std_logic lab=TAIL}
@@ -405,13 +406,13 @@ C {devices/lab_pin.sym} 1940 950 0 1 {name=l243 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 1940 980 0 1 {name=l244 sig_type=std_logic lab=OUT}
 T {Compensation} 2120 -160 0 0 0.5 0.5 {}
 L 4 2120 -120 2440 -120 {}
-C {sky130_fd_pr/res_high_po.sym} 2280 0 0 0 {name=Rc W=0.35 L=513.61 model=res_high_po spiceprefix=X
-comment="zero near 100 kHz, retuned with the loop"}
+C {sky130_fd_pr/res_high_po.sym} 2280 0 0 0 {name=Rc W=0.35 L=1027.2 model=res_high_po spiceprefix=X
+comment="1 Mohm: gm Rc near 45, for 20 dB of skip-mode rejection"}
 C {devices/lab_pin.sym} 2280 -30 0 1 {name=l245 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 2280 30 0 1 {name=l246 sig_type=std_logic lab=RCM}
 C {devices/lab_pin.sym} 2260 0 0 0 {name=l247 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2280 140 0 0 {name=Cc W=38.5 L=38.5 model=cap_mim_m3_1 spiceprefix=X
-comment="3 pF, dominant pole with gm near 50 uS"}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2280 140 0 0 {name=Cc W=27.2 L=27.2 model=cap_mim_m3_1 spiceprefix=X
+comment="1.5 pF: zero near 100 kHz, settling tail of 1.5 us"}
 C {devices/lab_pin.sym} 2280 110 0 1 {name=l248 sig_type=std_logic lab=RCM}
 C {devices/lab_pin.sym} 2280 170 0 1 {name=l249 sig_type=std_logic lab=VSS}
 C {devices/capa.sym} 2280 280 0 0 {name=CW1 value=10f
