@@ -117,6 +117,45 @@ comparator's logic and the amplifier's three clamp comparators are the largest
 items. A whole-macro transient costs about 5 s of processor time per simulated
 microsecond, inside the budget of 10 s, so the count has not been reduced yet.
 
+1.10 Measures fooled by the simulator and by burst firing
+------------------------------------------------------------------------------
+
+With the pass devices off, the VOUT pin current alternated by 0.2 to 2.5 mA
+from one time point to the next under the trapezoidal rule. The reverse
+measure counted that ringing as reverse charge, and one 14 us run at ff_cold
+and 5.0 V stalled for over 30 minutes. Every whole-macro deck now sets
+xmu=0.45, which damps the ringing; that run then took 41 s, where Gear
+integration was about 60 times slower.
+
+The bias current of comparator 1 is kicked between 1.0 and 4.7 uA in every RF
+period, so the start-up bench takes it as a mean over whole periods. Before
+READY the pass gates follow the coil and fall through half the rail, so the
+first driven pulse is taken as the first fall below 30 percent of the rail
+after READY has risen for good. A 100 kHz swing leaves about 30 mV of ripple,
+so the swing bench judges settling on the drift of means over whole swing
+periods, not on a slope. New interpolation procs first divided integers on
+integer test data, and now convert to double.
+
+At 5.0 V the loop fires in bursts (about 12 pulses every 0.8 us at 5 mA) with
+20 mV of ripple about a flat mean, and a 5 us window can read that ripple as a
+slope of 0.3 to 6 mV/us. The reverse measure now takes a 12 us window, the
+load-step measure 8 us before the step and 5 us at the end, and the start-up
+measure judges its slope over the last 6 us. A synthetic skip-mode sawtooth
+passes an 8 us window and fails a 4 us one. On load-step ringing, means over
+RF periods read the burst ripple as 40 to 88 percent of the droop, so the
+overshoot is now the highest rail after the bottom above the highest rail of
+the settled final window. A sign-off run made before this revision refused the
+start-up runs at tt and ff_cold and every load-step run as unsettled.
+
+1.11 Passive rail barely above READY
+------------------------------------------------------------------------------
+
+From an empty rail at 4.0 V and 1 mA, the passive rail tops out near 2.1 V,
+and READY rises at 2.11 to 2.13 V over the corners. The start-up rows pass,
+but with almost no margin instead of the 0.3 V that the start-up budget
+assumes. A READY threshold in the upper part of its 1.9 to 2.3 V window, or a
+soft READY edge, would hang the start about 15 mV below the threshold.
+
 2 Unmet limits and their attempts
 ==============================================================================
 

@@ -65,7 +65,9 @@ The following table lists the findings on the first plan.
      - MP 1200 um, MN 600 um, turn-on threshold reaching below zero to
        anticipate the delay.
      - ``efficiency`` prints the amplifier output at 4.0 V and 5 mA at
-       every corner, against its most-conduction clamp.
+       every corner. In the first sign-off run it sat at 1.31 to 1.48 V,
+       0.6 V or more above its clamp (0.68 to 0.70 V), at tt, ss_cold and
+       ff_cold; the ss_hot run did not settle.
    * - R5
      - A fixed bypass switch makes the step at the major carry 30 percent
        too large, and an inverter made the rail fall with the code.
@@ -89,7 +91,9 @@ The following table lists the findings on the first plan.
      - Amplifier output clamped to the comparators' range and leaving its
        clamp within 2 us.
      - ``startup`` prints the passive rail, READY level, overshoot and
-       settling time. The model row is not built yet (pending).
+       settling time. The first run shows an overshoot of 1.4 to 1.9 percent
+       and settling within 1 percent by 36 to 42 us, so the 1 percent aim is
+       missed. The model row is not built yet (pending).
    * - R8
      - The output capacitor and the bridge output resistance reject a
        100 kHz swing by 12 dB, not 16 dB.
@@ -134,7 +138,9 @@ each in the first cut.
      - Loses 20 percent of the charge at ss_hot, 4.0 V.
      - One pulse per half-cycle. A comparator re-arms only when its coil
        terminal falls below about 0.8 V.
-     - ``efficiency`` prints the most gate pulses in a half-cycle.
+     - ``efficiency`` prints the most gate pulses in a half-cycle. It read
+       1 at tt, ss_cold and ff_cold in the first sign-off run. No project row
+       holds it yet.
    * - S3
      - From an empty rail at 5.0 V and 0.1 mA the amplifier leaves its
        clamp too late and the rail overshoots by about 0.5 V.
@@ -192,3 +198,19 @@ The following table lists the faults found in simulation of the first cut.
      - Not fixed in the first cut. A minimum on-time that forces skip mode
        is the candidate.
      - ``quiescent`` (pending).
+   * - B3
+     - From an empty rail at 4.0 V and 1 mA the passive rail tops out near
+       2.1 V, where READY rises (2.11 to 2.13 V), instead of 0.3 V above it.
+     - A READY threshold near its upper limit would hang the start.
+     - Not fixed in the first cut. The passive rail must be raised or READY
+       lowered with the bias's spread in mind.
+     - ``startup`` prints the passive rail and the READY level at every
+       corner.
+   * - B4
+     - At 5.0 V the pass device fires at the coil peak and stays on about
+       3.5 ns after its terminal falls through the rail, with up to 51 mA
+       flowing back.
+     - Reverse charge 20 to 45 percent against 5 percent.
+     - Not fixed in the first cut. A faster turn-off path, or a turn-off
+       offset scaled to the slope, is needed (comparator delay row).
+     - ``reverse`` and ``comparator``.

@@ -4,9 +4,12 @@
 
 source [file join [file dirname [info script]] measure.tcl]
 
+# At light load and at 5.0 V the loop fires in bursts up to 2 us apart, so
+# the window before the step spans several bursts. The final window must start
+# after the overshoot, which ends about 6 us after the step at tt and 4.0 V.
 namespace eval loadstep {
-    variable before_window 1.5e-6
-    variable final_window  3e-6
+    variable before_window 8e-6
+    variable final_window  5e-6
     variable min_pulses    3
 }
 
@@ -40,9 +43,9 @@ proc loadstep::lowest {time values after} {
 }
 
 # Droop from the settled level before the step to the lowest rail after it,
-# and the overshoot above the settled level at the end as a share of the
-# droop. The overshoot is taken on means over whole RF periods, so that the
-# rectifier ripple is not read as ringing.
+# and the overshoot as a share of the droop. The overshoot is the highest rail
+# after the bottom above the highest rail of the settled final window, so
+# that steady ripple, of the RF or of burst firing, is not read as ringing.
 proc loadstep::figures {path} {
     variable before_window
     variable final_window
@@ -62,7 +65,9 @@ proc loadstep::figures {path} {
         error "the step comes before a [format %.3g $before_window] s settled window"
     }
     set level [expr {0.5 * [measure::mean $time $rail $begin $step]}]
-    measure::require_settled $time $rail $gates $level $begin $step $min_pulses
+    if {[catch {measure::require_settled $time $rail $gates $level $begin $step $min_pulses} message]} {
+        error "before the step, $message"
+    }
     set before [measure::mean $time $rail $begin $step]
 
     # settled level at the end
@@ -70,8 +75,10 @@ proc loadstep::figures {path} {
     if {$start <= $step} {
         error "the final window reaches back to the step"
     }
-    measure::require_settled $time $rail $gates $level $start $stop $min_pulses
-    set final [measure::mean $time $rail $start $stop]
+    if {[catch {measure::require_settled $time $rail $gates $level $start $stop $min_pulses} message]} {
+        error "at the end, $message"
+    }
+    set final_peak [lindex [measure::extremes $time $rail $start $stop] 1]
 
     # droop and overshoot
     lassign [loadstep::lowest $time $rail $step] bottom lowest
@@ -79,11 +86,7 @@ proc loadstep::figures {path} {
     if {$droop <= 0} {
         error "the rail does not fall after the step"
     }
-    lassign [measure::period_means $time $rail $bottom $stop] middles means
-    set overshoot 0.0
-    foreach mean $means {
-        set overshoot [expr {max($overshoot, $mean - $final)}]
-    }
+    set overshoot [expr {max(0.0, [lindex [measure::extremes $time $rail $bottom $stop] 1] - $final_peak)}]
 
     return [dict create \
         droop_mv [expr {1e3 * $droop}] \

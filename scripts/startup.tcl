@@ -4,14 +4,18 @@
 
 source [file join [file dirname [info script]] measure.tcl]
 
+# The final rail is the mean of the last 2 us. Its slope is checked over the
+# last 6 us, because the ripple of skipped pulses makes a 2 us slope noisy.
 namespace eval startup {
-    variable final_window 2e-6
-    variable min_pulses   3
-    variable bias         {@m.xdut.xcomp1.xmbd.msky130_fd_pr__nfet_g5v0d10v5[id]}
+    variable final_window   2e-6
+    variable settled_window 6e-6
+    variable min_pulses     3
+    variable bias           {@m.xdut.xcomp1.xmbd.msky130_fd_pr__nfet_g5v0d10v5[id]}
 }
 
 proc startup::figures {path} {
     variable final_window
+    variable settled_window
     variable min_pulses
     variable bias
     set data [measure::load $path [list v(rail) v(xdut.ready) v(xdut.g1) v(xdut.g2) $bias]]
@@ -30,7 +34,8 @@ proc startup::figures {path} {
     # final rail, which must be settled
     lassign [measure::tail_window $time $final_window] start stop
     set final [measure::mean $time $rail $start $stop]
-    measure::require_settled $time $rail [list $gate1 $gate2] [expr {0.5 * $final}] $start $stop $min_pulses
+    lassign [measure::tail_window $time $settled_window] from to
+    measure::require_settled $time $rail [list $gate1 $gate2] [expr {0.5 * $final}] $from $to $min_pulses
 
     # Bias at 90 percent of its final value, for good. Comparator switching
     # kicks the bias diode in every RF period, so the time is taken on means

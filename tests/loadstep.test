@@ -54,9 +54,9 @@ proc gate {t on} {
     expr {$phase >= $on && $phase < $on + 0.2 ? 0.0 : 3.3}
 }
 
-# The load steps from 0.5 to 5 mA at 3 us. The rail follows the points given
+# The load steps from 0.5 to 5 mA at 9 us. The rail follows the points given
 # in us after the step, from 3.3 V, and settles at 3.29 V.
-set step 3e-6
+set step 9e-6
 set single_overshoot {{0 3.3} {0.5 3.24} {1.5 3.302} {2.0 3.302} {2.5 3.29}}
 
 proc loadstep_run {name args} {
@@ -81,7 +81,7 @@ proc loadstep_run {name args} {
     }
     set path [file join $::folder $name loadstep.txt]
     file mkdir [file dirname $path]
-    write_wave $path [dict keys $columns] [dict values $columns] 11e-6
+    write_wave $path [dict keys $columns] [dict values $columns] 22e-6
     return $path
 }
 
@@ -130,19 +130,36 @@ test loadstep-no-overshoot {a recovery from below gives zero, never less} -body 
     figures none after {{0 3.3} {0.5 3.24} {2.5 3.29}}
 } -result {1 0.0}
 
+test loadstep-late-bottom {a bottom inside the final window gives zero, never less} -body {
+    figures late_bottom after {{0 3.3} {0.5 3.27} {2.5 3.29} {10.4 3.29} {10.45 3.24} {10.55 3.24} {10.6 3.29}}
+} -result {1 0.0}
+
 test loadstep-ripple {RF ripple is not read as ringing, but deepens the droop} -body {
     set figures [loadstep::figures [loadstep_run ripple after {{0 3.3} {0.5 3.24} {2.5 3.29}} ripple 0.005]]
     set droop [dict get $figures droop_mv]
     list [expr {$droop > 61.0 && $droop < 65.01}] [expr {[dict get $figures ring_pct] < 0.5}]
 } -result {1 1}
 
+test loadstep-bursts {steady burst ripple is not read as ringing} -body {
+    set figures [loadstep::figures [loadstep_run bursts after {{0 3.3} {0.5 3.24} {2.5 3.29}} extra {0.005 * sin(7.853981634e6 * $t)}]]
+    set droop [dict get $figures droop_mv]
+    list [expr {$droop > 60.0 && $droop < 65.01}] [expr {[dict get $figures ring_pct] < 1.0}]
+} -result {1 1}
+
 test loadstep-unsettled-end {the rail still rising at the end is refused} -body {
-    loadstep::figures [loadstep_run late extra {($t > 6e-6 ? 1e3 * ($t - 6e-6) : 0.0)}]
-} -returnCodes error -match glob -result {rail unsettled*}
+    loadstep::figures [loadstep_run late extra {($t > 16e-6 ? 1e3 * ($t - 16e-6) : 0.0)}]
+} -returnCodes error -match glob -result {at the end, rail unsettled*}
 
 test loadstep-unsettled-before {the rail still rising at the step is refused} -body {
-    loadstep::figures [loadstep_run early extra {($t < 3e-6 ? 1e3 * ($t - 3e-6) : 0.0)}]
-} -returnCodes error -match glob -result {rail unsettled*}
+    loadstep::figures [loadstep_run early extra {($t < 9e-6 ? 1e3 * ($t - 9e-6) : 0.0)}]
+} -returnCodes error -match glob -result {before the step, rail unsettled*}
+
+test loadstep-short-before {a step too early for the settled window fails} -body {
+    set loadstep::before_window 10e-6
+    loadstep::figures [loadstep_run short]
+} -cleanup {
+    set loadstep::before_window 8e-6
+} -returnCodes error -match glob -result {the step comes before*}
 
 test loadstep-no-step {} -body {
     loadstep::figures [loadstep_run flat high 0.5e-3]
@@ -212,7 +229,7 @@ test post-garbled {} -body {
 } -result {1 0 1}
 
 test post-unsettled {} -body {
-    loadstep_run late_script extra {($t > 6e-6 ? -1e3 * ($t - 6e-6) : 0.0)}
+    loadstep_run late_script extra {($t > 16e-6 ? -1e3 * ($t - 16e-6) : 0.0)}
     lassign [run_post late_script] status output
     list $status [regexp -line {^\w+ = } $output] [string match "*unsettled*" $output]
 } -result {1 0 1}

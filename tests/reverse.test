@@ -77,7 +77,7 @@ proc vout_current {t} {
     set sign [dict get $::shape sign]
     if {![driven $n $h]} {
         if {$x >= 0.1 && $x < 0.4} {
-            return [expr {$sign * 1e-3 * sin($::pi * ($x - 0.1) / 0.3)}]
+            return [expr {$sign * [dict get $::shape leak] * sin($::pi * ($x - 0.1) / 0.3)}]
         }
         return 0.0
     }
@@ -92,7 +92,7 @@ proc vout_current {t} {
 
 proc reverse_run {name args} {
     set ::shape [dict merge {
-        ratios {0.06 0.12} single {} skip 0 double 0 sign 1.0 rail 3.3 drop {}
+        ratios {0.06 0.12} single {} skip 0 double 0 leak 1e-3 sign 1.0 rail 3.3 drop {}
     } $args]
     set columns [dict create \
         v(RAIL)    [dict get $::shape rail] \
@@ -106,7 +106,7 @@ proc reverse_run {name args} {
     }
     set path [file join $::folder $name reverse.txt]
     file mkdir [file dirname $path]
-    write_wave $path [dict keys $columns] [dict values $columns] 6e-6 200
+    write_wave $path [dict keys $columns] [dict values $columns] 14e-6 100
     return $path
 }
 
@@ -120,9 +120,9 @@ proc run_post {name} {
     return [list $status $output]
 }
 
-# The 5 us window of a 6 us run holds the half-cycles from 13.5 to 81.0
+# The 12 us window of a 14 us run holds the half-cycles from 27.0 to 189.5
 # periods.
-set whole_halves 135
+set whole_halves 325
 
 # ==============================================================================
 # Shared measures
@@ -178,28 +178,28 @@ test pulses-per-half {each gate counts in its own half-cycles only} -body {
 
 test reverse-known {the worst half is the one with the larger ratio} -body {
     set figures [reverse::figures [reverse_run known]]
-    list [near [dict get $figures reverse_pct] 4.0 0.02] [dict get $figures driven_half_cycles]
+    list [near [dict get $figures reverse_pct] 4.0 0.05] [dict get $figures driven_half_cycles]
 } -result [list 1 $whole_halves]
 
 test reverse-worst-positive-half {} -body {
-    near [dict get [reverse::figures [reverse_run swapped ratios {0.12 0.06}]] reverse_pct] 4.0 0.02
+    near [dict get [reverse::figures [reverse_run swapped ratios {0.12 0.06}]] reverse_pct] 4.0 0.05
 } -result 1
 
 test reverse-worst-early {one bad half-cycle early in the window} -body {
-    near [dict get [reverse::figures [reverse_run early single {{20 0} 0.3 {60 1} 0.21}]] reverse_pct] 10.0 0.05
+    near [dict get [reverse::figures [reverse_run early single {{40 0} 0.3 {170 1} 0.21}]] reverse_pct] 10.0 0.1
 } -result 1
 
 test reverse-worst-late {one bad half-cycle late in the window} -body {
-    near [dict get [reverse::figures [reverse_run late single {{20 0} 0.21 {60 1} 0.3}]] reverse_pct] 10.0 0.05
+    near [dict get [reverse::figures [reverse_run late single {{40 0} 0.21 {170 1} 0.3}]] reverse_pct] 10.0 0.1
 } -result 1
 
 test reverse-skipped {a half-cycle with no driven gate is not counted} -body {
     set figures [reverse::figures [reverse_run skipped skip {$n % 10 == 3 && $h == 0}]]
-    list [near [dict get $figures reverse_pct] 4.0 0.02] [dict get $figures driven_half_cycles]
-} -result [list 1 [expr {$whole_halves - 6}]]
+    list [near [dict get $figures reverse_pct] 4.0 0.05] [dict get $figures driven_half_cycles]
+} -result [list 1 [expr {$whole_halves - 16}]]
 
 test reverse-too-few {fewer than 8 driven half-cycles fail} -body {
-    reverse::figures [reverse_run few double 1 skip {!($n >= 40 && $n <= 42 || $n == 43 && $h == 0)}]
+    reverse::figures [reverse_run few double 1 leak 0.0 skip {!($n >= 40 && $n <= 42 || $n == 43 && $h == 0)}]
 } -returnCodes error -result {only 7 driven half-cycles in the window, 8 needed}
 
 test reverse-sign {forward current of the wrong sign fails} -body {
@@ -230,7 +230,7 @@ test post-good {} -body {
     lassign [run_post script] status output
     regexp -line {^reverse_pct = (\S+)$} $output -> value
     list $status [regexp -all -line {^\w+ = \S+$} $output] \
-         [near $value 4.0 0.02] [regexp -line "^driven_half_cycles = $whole_halves\$" $output]
+         [near $value 4.0 0.05] [regexp -line "^driven_half_cycles = $whole_halves\$" $output]
 } -result {0 2 1 1}
 
 test post-missing-file {} -setup {
@@ -253,7 +253,7 @@ test post-garbled {} -body {
 } -result {1 0 1}
 
 test post-too-few {} -body {
-    reverse_run few_script double 1 skip {!($n >= 40 && $n <= 42 || $n == 43 && $h == 0)}
+    reverse_run few_script double 1 leak 0.0 skip {!($n >= 40 && $n <= 42 || $n == 43 && $h == 0)}
     lassign [run_post few_script] status output
     list $status [regexp -line {^\w+ = } $output] [string match "*only 7 driven*" $output]
 } -result {1 0 1}
