@@ -13,7 +13,7 @@ NETLISTS   := $(LEAVES:%=build/netlist/%.spice)
 
 export PDK_ROOT PDK
 
-.PHONY: all netlists sim test headroom clean
+.PHONY: all netlists schematics sim test headroom clean
 
 all: netlists
 
@@ -28,6 +28,12 @@ build/netlist/%.spice: xschem/%.sch
 	  --tcl 'set undo_type memory; set top_is_subckt 1' \
 	  -o $(@D) -N $(@F) $< > $@.log 2>&1
 	@grep -q '^\.subckt $*' $@ || { cat $@.log; rm -f $@; exit 1; }
+
+# The bridge, comparator and bias schematics are generated from device tables
+schematics:
+	python3 tools/sch_draft.py tools/cells/rectreg_bridge.py > xschem/rectreg_bridge.sch
+	python3 tools/sch_draft.py tools/cells/rectreg_comparator.py > xschem/rectreg_comparator.sch
+	python3 tools/bias_sch.py tools/cells/rectreg_bias.json xschem/rectreg_bias.sch
 
 # Main job: the whole macro at typical
 sim: netlists

@@ -28,7 +28,10 @@ not done yet.
 ```
 
 The leaves are xschem schematics in `xschem/`, and the top level
-`spice/rectreg.spice` only wires them.
+`spice/rectreg.spice` only wires them. The bridge, comparator and bias
+schematics are generated from device tables in `tools/cells/` by the scripts
+in `tools/` (`make schematics`), and each says so in its title; the ladder and
+amplifier schematics are edited directly.
 
 | Leaf | Contents | MOS |
 |---|---|---|
@@ -59,9 +62,10 @@ comparators' reference inputs included, draws from VDD.
 The following table gives every row of the specification's sign-off with its
 limit, the figure at tt and the worst figure over the corners. Every figure
 comes from the schematic netlists, with estimated wire loads and no extracted
-layout, in one `signoff run signoff/rectreg.toml` of this revision. A dash
-marks a run whose measure refused an unsettled rail, and such rows stand in
-`signoff/pending` with their reasons.
+layout, in the `signoff run signoff/rectreg.toml` that `bash .ci/run` made on
+a clean clone of this revision. "Unsettled" marks a run whose measure refused
+a rail still moving at the end, and every row not met stands in
+`signoff/pending` with its reason.
 
 | Row | Limit | tt | Worst | Status |
 |---|---|---|---|---|
@@ -74,7 +78,7 @@ marks a run whose measure refused an unsettled rail, and such rows stand in
 | trim_span_up | at least 6 % | 6.102 % | 6.099 % (ss_hot) | met |
 | efficiency | at least 70 % | 81.4 % | 81.4 % (tt); ss_hot unsettled | pending |
 | efficiency_stretch | at least 80 % (tt) | 81.4 % | 81.4 % | met (stretch) |
-| reverse_charge | at most 5 % | unsettled | 45.5 % (ss_cold) | pending |
+| reverse_charge | at most 5 % | 31.3 % | 137 % (ss_hot) | pending |
 | reverse_charge_mismatch | at most 5 % (8 samples) | 19.6 to 35.5 % | 35.5 % | pending |
 | quiescent | at most 230 uA | unsettled | unsettled | pending |
 | load_step_droop | at most 80 mV | 16.1, 14.3 mV | 16.1 mV (tt, 4.0 V); 3 runs unsettled | pending |
