@@ -79,7 +79,7 @@ a rail still moving at the end, and every row not met stands in
 | efficiency | at least 70 % | 81.4 % | 81.4 % (tt); ss_hot unsettled | pending |
 | efficiency_stretch | at least 80 % (tt) | 81.4 % | 81.4 % | met (stretch) |
 | reverse_charge | at most 5 % | 31.3 % | 137 % (ss_hot) | pending |
-| reverse_charge_mismatch | at most 5 % (8 samples) | 19.6 to 35.5 % | 35.5 % | pending |
+| reverse_charge_mismatch | at most 5 % (8 samples) | 21.5 to 41.4 % | 41.4 % (sample 8) | pending |
 | quiescent | at most 230 uA | unsettled | unsettled | pending |
 | load_step_droop | at most 80 mV | 16.1, 14.3 mV | 16.1 mV (tt, 4.0 V); 3 runs unsettled | pending |
 | load_step_ringing | at most 30 % | 6.4, 1.5 % | 6.4 % (tt, 4.0 V); 3 runs unsettled | pending |
@@ -132,9 +132,10 @@ processor time for 14 us, about 5.3 s per simulated microsecond, with the
 amplifier's first compensation and while other simulations shared the machine. At 4.0 V and tt the loop holds the rail at its set
 point up to 6 mA; at 7 mA the amplifier sits at its clamp and the rail reaches
 3.27 V after 20 us, and at 8 mA 3.21 V (`make headroom`, schematic, with the
-compensation of 1 Mohm and 3 pF that preceded the present 1.5 pF). The whole
-`signoff run` took 24 minutes on 8 cores while other simulations shared the
-machine.
+compensation of 1 Mohm and 3 pF that preceded the present 1.5 pF). The last
+`bash .ci/run` on a clean clone took 931 s of wall time on 8 cores (111
+processor-minutes), inside the aim of 30 minutes; a machine with 2 cores would
+need about four times as long.
 
 ## 5 Set-up
 
