@@ -169,3 +169,39 @@ level shifter into a two-stage driver, seven stages from the input to the
 gate. The slow part is the sense node, whose current grows only with the
 input's slope near the zero, and the chain behind it. The turn-off offset
 (0.077 V) was kept small, so the delay is not hidden by turning off early.
+
+2.2 Reverse charge
+------------------------------------------------------------------------------
+
+The reverse rows read 29 to 137 percent over the corners and 21.5 to
+41.4 percent over mismatch, against 5 percent. Attempt 1 was the first cut
+with a turn-off offset near 0.08 V. At 5.0 V the device fires at the coil
+peak, and the comparator's 4 ns turn-off lets up to 51 mA flow back after the
+terminal has fallen through the rail at about 0.1 V/ns. An offset scaled to
+that slope (about 0.35 V) or a faster turn-off path is the next attempt.
+
+2.3 Quiescent current
+------------------------------------------------------------------------------
+
+The quiescent row gives no figure, because at no load the rail still bleeds
+at 1.25 to 1.36 mV/us after 40 us. While bleeding, the macro draws about
+136 uA at 4.0 V and 125 uA at 5.0 V, inside the limit, but in regulation each
+comparator fires a short pulse in most half-cycles and adds about 95 uA of
+gate charge (section 1.7). Attempt 1 was the first cut, attempt 2 the
+200 fF blanking capacitor of section 1.7, withdrawn.
+
+2.4 Settling of the steady-state runs
+------------------------------------------------------------------------------
+
+Function at ss_cold, the light-load trim extremes, efficiency at ss_hot and
+three load-step runs are refused as unsettled. Attempt 1 was the first
+compensation with 14 us runs, attempt 2 the three compensations and the
+longer runs of section 1.8. The loop still needs more than 20 to 40 us to
+recover from the 3 percent start at these corners.
+
+2.5 Ripple after trim
+------------------------------------------------------------------------------
+
+At ff_cold, 5.0 V and 5 mA the rail ripples by 22.1 mV against 20 mV, with
+the loop firing in bursts of about 12 pulses every 0.8 us. Attempt 1 is the
+first cut; the loop has not been tuned against this row yet.

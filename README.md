@@ -99,7 +99,7 @@ The project adds rows of its own on the blocks and on the review's cases.
 |---|---|---|---|---|
 | swing_rejection | at least 20 dB (tt) | 23.3 dB | 23.3 dB | met |
 | comparator_delay | at most 1.5 ns | 4.09 ns | 4.19 ns (ss_cold) | pending |
-| comparator_offset | 0 to 0.2 V | 0.077 V | 0.075 V (ss_hot), 0.100 V the highest | met |
+| comparator_offset | 0 to 0.2 V | 0.077 V | 0.100 V | met |
 | amplifier_gain | at least 60 dB | 80.0 dB | 78.4 dB (ss_hot) | met |
 | amplifier_clamp_low | 0.6 to 0.8 V | 0.691 V | 0.679 V (ss_hot) | met |
 | amplifier_clamp_high | 2.8 to 3.0 V | 2.897 V | 2.853 V (ss_hot) | met |
@@ -120,20 +120,20 @@ rail at 4.0 V and 1 mA, READY rises with the passive rail at 2.11 to 2.13 V,
 the rail overshoots its final value by 1.4 to 1.9 percent after the first
 driven pulse, and it stays within 1 percent from 36.1 to 42.2 us on. The
 swing between 4.0 and 4.6 V at 5 mA leaves 20.6 mV of rail ripple at 100 kHz
-at tt. The sign-off run above centred that swing on the corner's 4.5 V by
-mistake (25.8 dB); the row now sets 4.3 V, and the swing figures come from
-`signoff sim signoff/rectreg.toml swing --corner tt` after that change.
+at tt. An earlier sign-off run centred that swing on the corner's 4.5 V by
+mistake and read 25.8 dB; the row now sets 4.3 V.
 
 ## 4 Cost of simulation
 
 The macro holds 206 MOS devices, against a budget of 100 (design notes,
 section 1.9). A whole-macro transient at tt, 5.0 V and 2.5 mA took 74 s of
 processor time for 14 us, about 5.3 s per simulated microsecond, with the
-amplifier's first compensation and while other simulations shared the machine. At 4.0 V and tt the loop holds the rail at its set
-point up to 6 mA; at 7 mA the amplifier sits at its clamp and the rail reaches
-3.27 V after 20 us, and at 8 mA 3.21 V (`make headroom`, schematic, with the
-compensation of 1 Mohm and 3 pF that preceded the present 1.5 pF). The last
-`bash .ci/run` on a clean clone took 931 s of wall time on 8 cores (111
+amplifier's first compensation and while other simulations shared the
+machine. At 4.0 V and tt the loop holds the rail at its set point up to 6 mA.
+At 7 mA the amplifier sits at its clamp and the rail reaches 3.27 V after
+20 us, and at 8 mA 3.21 V (the sweep of `make headroom`, schematic, run with
+the compensation of 1 Mohm and 3 pF that preceded the present 1.5 pF). The last
+`bash .ci/run` on a clean clone took 907 s of wall time on 8 cores (108
 processor-minutes), inside the aim of 30 minutes; a machine with 2 cores would
 need about four times as long.
 
