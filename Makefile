@@ -13,7 +13,7 @@ NETLISTS   := $(LEAVES:%=build/netlist/%.spice)
 
 export PDK_ROOT PDK
 
-.PHONY: all netlists schematics sim test headroom clean
+.PHONY: all netlists schematics sim test headroom crossings clean
 
 all: netlists
 
@@ -44,6 +44,13 @@ HEADROOM_CORNER ?= tt
 headroom: netlists
 	signoff sim $(CONFIG) function --corner $(HEADROOM_CORNER) \
 	  --at vdd=4.0 --at iload=5m,6m,7m,8m
+
+# Block benches at the crossings of the specification's ranges, outside CI.
+# A new block bench goes into the configuration and into this list.
+CROSSINGS        := crossings/rectreg_crossings.toml
+CROSSING_BENCHES ?= comparator amplifier ladder biasstart
+crossings: netlists
+	signoff sim $(CROSSINGS) $(CROSSING_BENCHES) -j 2
 
 # Tests of the project's measures and scripts
 test:
