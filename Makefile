@@ -6,6 +6,7 @@ SHELL      := /bin/bash
 PDK_ROOT   ?= /opt/pdk
 PDK        ?= sky130A
 XSCHEMRC   := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+MAGICRC    := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 CONFIG     := signoff/rectreg.toml
 LEAVES     := rectreg_bridge rectreg_comparator rectreg_amplifier \
               rectreg_ladder rectreg_bias
@@ -13,7 +14,7 @@ NETLISTS   := $(LEAVES:%=build/netlist/%.spice)
 
 export PDK_ROOT PDK
 
-.PHONY: all netlists schematics sim test headroom clean
+.PHONY: all netlists schematics layout sim test headroom clean
 
 all: netlists
 
@@ -28,6 +29,16 @@ build/netlist/%.spice: xschem/%.sch
 	  --tcl 'set undo_type memory; set top_is_subckt 1' \
 	  -o $(@D) -N $(@F) $< > $@.log 2>&1
 	@grep -q '^\.subckt $*' $@ || { cat $@.log; rm -f $@; exit 1; }
+
+# Bridge layout, with the kit's device cells beside it
+layout: build/layout/rectreg_bridge.mag
+
+build/layout/rectreg_bridge.mag: layout/rectreg_bridge.tcl
+	@mkdir -p $(@D)
+	rm -f $(@D)/*.mag $(@D)/*.gds
+	cd $(@D) && echo 'source $(CURDIR)/$<; bridge::build rectreg_bridge' \
+	  | magic -dnull -noconsole -rcfile $(MAGICRC) > rectreg_bridge.log 2>&1 \
+	  || { cat rectreg_bridge.log; exit 1; }
 
 # The bridge, comparator and bias schematics are generated from device tables
 schematics:
