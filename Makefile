@@ -6,6 +6,7 @@ SHELL      := /bin/bash
 PDK_ROOT   ?= /opt/pdk
 PDK        ?= sky130A
 XSCHEMRC   := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+MAGICRC    := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 CONFIG     := signoff/rectreg.toml
 LEAVES     := rectreg_bridge rectreg_comparator rectreg_amplifier \
               rectreg_ladder rectreg_bias
@@ -13,7 +14,7 @@ NETLISTS   := $(LEAVES:%=build/netlist/%.spice)
 
 export PDK_ROOT PDK
 
-.PHONY: all netlists schematics sim test headroom crossings clean
+.PHONY: all netlists layout sim test headroom crossings clean
 
 all: netlists
 
@@ -29,11 +30,15 @@ build/netlist/%.spice: xschem/%.sch
 	  -o $(@D) -N $(@F) $< > $@.log 2>&1
 	@grep -q '^\.subckt $*' $@ || { cat $@.log; rm -f $@; exit 1; }
 
-# The bridge, comparator and bias schematics are generated from device tables
-schematics:
-	python3 tools/sch_draft.py tools/cells/rectreg_bridge.py > xschem/rectreg_bridge.sch
-	python3 tools/sch_draft.py tools/cells/rectreg_comparator.py > xschem/rectreg_comparator.sch
-	python3 tools/bias_sch.py tools/cells/rectreg_bias.json xschem/rectreg_bias.sch
+# Bridge layout, with the kit's device cells beside it
+layout: build/layout/rectreg_bridge.mag
+
+build/layout/rectreg_bridge.mag: layout/rectreg_bridge.tcl
+	@mkdir -p $(@D)
+	rm -f $(@D)/*.mag $(@D)/*.gds
+	cd $(@D) && echo 'source $(CURDIR)/$<; bridge::build rectreg_bridge' \
+	  | magic -dnull -noconsole -rcfile $(MAGICRC) > rectreg_bridge.log 2>&1 \
+	  || { cat rectreg_bridge.log; exit 1; }
 
 # Main job: the whole macro at typical
 sim: netlists
