@@ -17,7 +17,7 @@ Xcomp1   AC1 VDD VDD VSS W1 IBIAS1 VCTRL READY G1         rectreg_comparator
 Xcomp2   AC2 VDD VDD VSS W2 IBIAS2 VCTRL READY G2         rectreg_comparator
 
 * regulation loop
-Xamp     FB VREF VCTRL VDD VSS IBIAS3                     rectreg_amplifier
+Xamp     FB VREF VCTRL SKIP VDD VSS IBIAS3                rectreg_amplifier
 Xladder  VDD FB VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4         rectreg_ladder
 
 * bias and power-good
