@@ -172,6 +172,99 @@ proc amplifier::worst {values} {
 }
 
 # ==============================================================================
+# Skip comparator
+# ==============================================================================
+
+proc amplifier::mean {values} {
+    if {[llength $values] == 0} {
+        error "no samples"
+    }
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + $value}]
+    }
+    return [expr {$sum / [llength $values]}]
+}
+
+# value at time by linear interpolation
+proc amplifier::value_at {times values time} {
+    set previous_time {}
+    foreach t $times value $values {
+        if {$t >= $time} {
+            if {$previous_time eq {} || $t == $previous_time} {
+                return $value
+            }
+            return [expr {$previous_value + ($value - $previous_value)
+                          * ($time - $previous_time) / ($t - $previous_time)}]
+        }
+        set previous_time  $t
+        set previous_value $value
+    }
+    error "time $time after the last sample"
+}
+
+# first time after start at which values pass level in either direction
+proc amplifier::any_crossing {times values level start} {
+    set rising  [catch {crossing $times $values $level 1 $start} up]
+    set falling [catch {crossing $times $values $level -1 $start} down]
+    if {$rising && $falling} {
+        error "no crossing of $level after $start"
+    }
+    if {$rising} {
+        return $down
+    }
+    if {$falling} {
+        return $up
+    }
+    return [expr {min($up, $down)}]
+}
+
+# INP ramps up once and down once, with OUT held. The balance point is where
+# the held current changes sign, the skip level where SKIP passes half the
+# supply. Both are taken as the mean of the two ramps, which cancels the lag of
+# either decision. Returns the skip level above the balance point in volts.
+proc amplifier::skip_offset {times input current skip supply} {
+    set half [expr {[mean $supply] / 2.0}]
+    set begin [lindex $times 0]
+    set peak [lindex [lsort -real -decreasing $input] 0]
+    set turn [lindex $times [lsearch -exact -real $input $peak]]
+
+    set balance_up   [any_crossing $times $current 0.0 $begin]
+    set balance_down [any_crossing $times $current 0.0 $turn]
+    set skip_up      [crossing $times $skip $half 1 $begin]
+    set skip_down    [crossing $times $skip $half -1 $turn]
+    if {$balance_up > $turn || $skip_up > $turn} {
+        error "no balance or skip crossing on the rising ramp"
+    }
+
+    set balance [expr {([value_at $times $input $balance_up]
+                        + [value_at $times $input $balance_down]) / 2.0}]
+    set level   [expr {([value_at $times $input $skip_up]
+                        + [value_at $times $input $skip_down]) / 2.0}]
+    return [expr {$level - $balance}]
+}
+
+# INP steps up across the skip level and back. Returns the delays from the
+# middle of each input edge to SKIP passing half the supply, as a dict.
+proc amplifier::skip_steps {times input skip supply} {
+    set half [expr {[mean $supply] / 2.0}]
+    set sorted [lsort -real $input]
+    set middle [expr {([lindex $sorted 0] + [lindex $sorted end]) / 2.0}]
+    set rise [crossing $times $input $middle 1 [lindex $times 0]]
+    set fall [crossing $times $input $middle -1 $rise]
+
+    if {[value_at $times $skip $rise] >= $half} {
+        error "SKIP already high before the input step"
+    }
+    set asserted [crossing $times $skip $half 1 $rise]
+    if {$asserted > $fall} {
+        error "SKIP did not assert before the input fell"
+    }
+    set released [crossing $times $skip $half -1 $fall]
+    return [dict create assert [expr {$asserted - $rise}] release [expr {$released - $fall}]]
+}
+
+# ==============================================================================
 # Figures
 # ==============================================================================
 
@@ -180,18 +273,30 @@ proc amplifier::figures {directory} {
     set ac   [read_table [file join $directory amplifier_ac.txt]]
     set tran [read_table [file join $directory amplifier_tran.txt]]
 
+    set ramp [read_table [file join $directory amplifier_ramp.txt]]
+    set kick [read_table [file join $directory amplifier_skip.txt]]
+
     set step [steps [column $tran time] [column $tran v(inp_step)] \
                   [column $tran v(out_step)] [column $tran i(vstep)]]
     set idle [lindex [column $op i(vopen)] 0]
 
+    set offset [skip_offset [column $ramp time] [column $ramp v(inp_skip)] \
+                    [column $ramp i(vforce2)] [column $ramp v(skip_skip)] [column $ramp v(vdd_skip)]]
+    set delay [skip_steps [column $kick time] [column $kick v(inp_skip)] \
+                   [column $kick v(skip_skip)] [column $kick v(vdd_skip)]]
+
     return [list \
-        gain_db       [gain_db $ac] \
-        gm_us         [gm_us $ac] \
-        clamp_low_v   [dict get $step clamp_low] \
-        clamp_high_v  [dict get $step clamp_high] \
-        exit_us       [expr {1e6 * [worst [list [dict get $step exit_low] [dict get $step exit_high]]]}] \
-        idd_ua        [expr {1e6 * [worst [list $idle [dict get $step supply_low] [dict get $step supply_high]]]}] \
-        low_vdd_out_v [lindex [column $op v(out_low)] 0]]
+        gain_db           [gain_db $ac] \
+        gm_us             [gm_us $ac] \
+        clamp_low_v       [dict get $step clamp_low] \
+        clamp_high_v      [dict get $step clamp_high] \
+        exit_us           [expr {1e6 * [worst [list [dict get $step exit_low] [dict get $step exit_high]]]}] \
+        idd_ua            [expr {1e6 * [worst [list $idle [dict get $step supply_low] [dict get $step supply_high]]]}] \
+        low_vdd_out_v     [lindex [column $op v(out_low)] 0] \
+        skip_offset_mv    [expr {1e3 * $offset}] \
+        skip_delay_ns     [expr {1e9 * [worst [dict values $delay]]}] \
+        skip_low_supply_v [lindex [column $op v(skip_low)] 0] \
+        skip_no_bias_v    [lindex [column $op v(skip_none)] 0]]
 }
 
 proc amplifier::main {} {

@@ -171,6 +171,89 @@ test worst-1 {worst of unequal values in both orders} -body {
 } -result {3.5 3.5 3.5}
 
 # ==============================================================================
+# Skip comparator
+# ==============================================================================
+
+# INP ramps from 1.175 V up to 1.230 V between 2 and 14 us and back down
+# between 16 and 28 us. The held current crosses zero at balance, and SKIP
+# passes half the supply at rise_level going up and at fall_level going down.
+proc ramp_case {balance rise_level fall_level} {
+    set times [sample_times]
+    set input [piecewise $times {0 1.175 2e-6 1.175 14e-6 1.230 16e-6 1.230 28e-6 1.175 30e-6 1.175}]
+    set current {}
+    set skip {}
+    foreach time $times value $input {
+        lappend current [expr {40e-6 * ($value - $balance)}]
+        set level [expr {$time < 15e-6 ? $rise_level : $fall_level}]
+        set fraction [expr {max(0.0, min(1.0, ($value - $level) / 1e-4 + 0.5))}]
+        lappend skip [expr {3.3 * $fraction}]
+    }
+    return [list $times $input $current $skip [lrepeat [llength $times] 3.3]]
+}
+
+# INP steps up 10 mV at 1 us and down at 2 us with 1 ns edges; SKIP follows
+# after the given delays with 2 ns edges.
+proc step_case {assert_delay release_delay} {
+    set times {}
+    for {set i 0} {$i <= 3000} {incr i} {
+        lappend times [expr {$i * 1e-9}]
+    }
+    set input [piecewise $times {0 1.199 1e-6 1.199 1.001e-6 1.209 2.001e-6 1.209 2.002e-6 1.199 3e-6 1.199}]
+    set up [expr {1.0005e-6 + $assert_delay}]
+    set down [expr {2.0015e-6 + $release_delay}]
+    set skip [piecewise $times [list 0 0 [expr {$up - 1e-9}] 0 [expr {$up + 1e-9}] 3.3 \
+                                    [expr {$down - 1e-9}] 3.3 [expr {$down + 1e-9}] 0 3e-6 0]]
+    return [list $times $input $skip [lrepeat [llength $times] 3.3]]
+}
+
+test skip_offset-1 {skip level 3.5 mV above balance, lag of each ramp cancels} -body {
+    format %.3f [expr {1e3 * [amplifier::skip_offset {*}[ramp_case 1.2005 1.2045 1.2035]]}]
+} -result {3.500}
+
+test skip_offset-2 {skip level below balance reads negative} -body {
+    format %.3f [expr {1e3 * [amplifier::skip_offset {*}[ramp_case 1.2005 1.1995 1.1985]]}]
+} -result {-1.500}
+
+test skip_offset-3 {SKIP that never asserts fails} -body {
+    lassign [ramp_case 1.2005 1.2045 1.2035] times input current skip supply
+    amplifier::skip_offset $times $input $current [lrepeat [llength $times] 0.0] $supply
+} -returnCodes error -match glob -result {no crossing of *}
+
+test skip_offset-4 {held current that never changes sign fails} -body {
+    lassign [ramp_case 1.2005 1.2045 1.2035] times input current skip supply
+    amplifier::skip_offset $times $input [lrepeat [llength $times] 1e-6] $skip $supply
+} -returnCodes error -match glob -result {no crossing of *}
+
+test skip_steps-1 {delays from each input edge, release the worse} -body {
+    set delays [amplifier::skip_steps {*}[step_case 40e-9 60e-9]]
+    list [format %.2f [expr {1e9 * [dict get $delays assert]}]] \
+        [format %.2f [expr {1e9 * [dict get $delays release]}]] \
+        [format %.2f [expr {1e9 * [amplifier::worst [dict values $delays]]}]]
+} -result {40.00 60.00 60.00}
+
+test skip_steps-2 {assert the worse} -body {
+    set delays [amplifier::skip_steps {*}[step_case 70e-9 30e-9]]
+    list [format %.2f [expr {1e9 * [dict get $delays assert]}]] \
+        [format %.2f [expr {1e9 * [dict get $delays release]}]] \
+        [format %.2f [expr {1e9 * [amplifier::worst [dict values $delays]]}]]
+} -result {70.00 30.00 70.00}
+
+test skip_steps-3 {SKIP already high before the step fails} -body {
+    lassign [step_case 40e-9 60e-9] times input skip supply
+    amplifier::skip_steps $times $input [lrepeat [llength $times] 3.3] $supply
+} -returnCodes error -result {SKIP already high before the input step}
+
+test skip_steps-4 {SKIP that asserts only after the input falls fails} -body {
+    amplifier::skip_steps {*}[step_case 1.2e-6 60e-9]
+} -returnCodes error -result {SKIP did not assert before the input fell}
+
+test skip_steps-5 {SKIP that never releases fails} -body {
+    lassign [step_case 40e-9 60e-9] times input skip supply
+    set stuck [piecewise $times {0 0 1.0405e-6 0 1.0425e-6 3.3 3e-6 3.3}]
+    amplifier::skip_steps $times $input $stuck $supply
+} -returnCodes error -match glob -result {no crossing of *}
+
+# ==============================================================================
 # Whole script
 # ==============================================================================
 
@@ -188,8 +271,12 @@ test script-1 {figures of a known case} -body {
         [near [dict get $figures clamp_high_v] 2.9 1e-4] \
         [near [dict get $figures exit_us] 0.215 1e-4] \
         [near [dict get $figures idd_ua] 18.0 1e-3] \
-        [near [dict get $figures low_vdd_out_v] 0.51 1e-4]
-} -result {0 {gain_db gm_us clamp_low_v clamp_high_v exit_us idd_ua low_vdd_out_v} 1 1 1 1 1 1 1}
+        [near [dict get $figures low_vdd_out_v] 0.51 1e-4] \
+        [near [dict get $figures skip_offset_mv] 3.5 1e-3] \
+        [near [dict get $figures skip_delay_ns] 60.0 1e-3] \
+        [near [dict get $figures skip_low_supply_v] 0.02 1e-6] \
+        [near [dict get $figures skip_no_bias_v] 0.01 1e-6]
+} -result {0 {gain_db gm_us clamp_low_v clamp_high_v exit_us idd_ua low_vdd_out_v skip_offset_mv skip_delay_ns skip_low_supply_v skip_no_bias_v} 1 1 1 1 1 1 1 1 1 1 1}
 
 test script-2 {garbled table: non-zero exit and no figure} -body {
     lassign [run_script [file join $cases garbled]] status output
@@ -201,7 +288,17 @@ test script-3 {missing table: non-zero exit and no figure} -body {
     list $status [regexp { = } $output]
 } -result {1 0}
 
-test script-4 {no run folder named} -body {
+test script-4 {garbled step table: non-zero exit and no figure} -body {
+    lassign [run_script [file join $cases garbled_skip]] status output
+    list $status [regexp { = } $output]
+} -result {1 0}
+
+test script-5 {missing ramp table: non-zero exit and no figure} -body {
+    lassign [run_script [file join $cases missing_ramp]] status output
+    list $status [regexp { = } $output]
+} -result {1 0}
+
+test script-6 {no run folder named} -body {
     global root
     set saved [array get ::env SIGNOFF_DIR]
     array unset ::env SIGNOFF_DIR
