@@ -1,12 +1,13 @@
-* rectreg_ladder trim code sweep
+* rectreg_ladder trim code sweep and rail step
 * ==============================================================================
-* ladder.sp  Feedback ladder swept over all 32 trim codes
+* ladder.sp  Feedback ladder over all trim codes and a rail step
 * ==============================================================================
 
 * ------------------------------------------------------------------------------
 * Rail and ladder
 * ------------------------------------------------------------------------------
-Vrail    rail     0        {vrail}
+Vrail    rail_dc  0        {vrail}
+Vjump    rail     rail_dc  PULSE(0 0 0.5u 2n 2n 1u 10u)
 Rrail    rail     vdd      10
 
 Xdut     vdd  fb  0  trim0 trim1 trim2 trim3 trim4  rectreg_ladder
@@ -26,14 +27,16 @@ Rtrim3   drive3   trim3    10k
 Rtrim4   drive4   trim4    10k
 
 * ------------------------------------------------------------------------------
-* Amplifier input device on FB
+* Amplifier on FB
 * ------------------------------------------------------------------------------
-Vtail    tail_bias  0      {vrail-0.5}
-Rtail    tail_bias  tail   1k
-Xinput   0  fb  tail  tail  sky130_fd_pr__pfet_g5v0d10v5 L=2 W=20 nf=1
+Vref     ref      0        1.2
+Rref     ref      inn      1k
+Ibias    vdd      abias    2u
+Xamp     fb  inn  vctrl  skip  vdd  0  abias  rectreg_amplifier
+Cskip    skip     0        20f
 
 * ------------------------------------------------------------------------------
-* Code sweep
+* Code sweep, then a 10 mV rail step at mid-code
 * ------------------------------------------------------------------------------
 * The trim drive level is read back from the rail node because .param values
 * are not visible inside .control.
@@ -56,7 +59,7 @@ repeat 32
   end
   op
   let code = $n
-  let vrail = v(rail)
+  let vrail = v(vdd)
   let fb = v(fb)
   wrdata ladder.txt code vrail fb
   set appendwrite
@@ -64,6 +67,16 @@ repeat 32
   let next = $n + 1
   set n = "$&next"
 end
+
+unset appendwrite
+set wr_vecnames
+alter vtrim0 dc = 0
+alter vtrim1 dc = 0
+alter vtrim2 dc = 0
+alter vtrim3 dc = 0
+alter @Vjump[pulse] = [ 0 10m 0.5u 2n 2n 1u 10u ]
+tran 0.5n 1.5u
+wrdata ladder_step.txt v(vdd) v(fb)
 .endc
 
 .end

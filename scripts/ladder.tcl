@@ -6,6 +6,8 @@ namespace eval ladder {
     variable vref     1.2
     variable nominal  3.30
     variable codes    32
+    # the feed-forward ratio is read this long after the middle of the rail edge
+    variable delay    5e-9
 }
 
 # ------------------------------------------------------------------------------
@@ -103,6 +105,92 @@ proc ladder::span {rails} {
 }
 
 # ------------------------------------------------------------------------------
+# Rail step
+# ------------------------------------------------------------------------------
+proc ladder::read_step {path} {
+    if {![file readable $path]} {
+        error "no step file $path"
+    }
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] "\n"]
+    close $channel
+    if {[llength $lines] < 3} {
+        error "step file $path holds no waveform"
+    }
+
+    set header [string tolower [lindex $lines 0]]
+    set step [dict create]
+    foreach name {time v(vdd) v(fb)} {
+        set column($name) [lsearch -exact $header $name]
+        if {$column($name) < 0} {
+            error "column $name missing from $path"
+        }
+        dict set step $name {}
+    }
+    foreach line [lrange $lines 1 end] {
+        if {[llength $line] != [llength $header]} {
+            error "row '$line' does not match the header"
+        }
+        foreach name {time v(vdd) v(fb)} {
+            set field [lindex $line $column($name)]
+            if {![finite $field]} {
+                error "field '$field' is not a finite number"
+            }
+            dict lappend step $name $field
+        }
+    }
+    return $step
+}
+
+proc ladder::interpolate {times values time} {
+    set previous {}
+    foreach t $times value $values {
+        if {$t >= $time} {
+            if {$previous eq {} || $t == $previous} {
+                return $value
+            }
+            return [expr {$last + ($value - $last) * ($time - $previous) / ($t - $previous)}]
+        }
+        set previous $t
+        set last $value
+    }
+    error "time $time after the end of the step"
+}
+
+# Fraction of the rail step seen at FB a fixed time after the middle of the
+# rail edge, both taken from their levels at the start of the run.
+proc ladder::feedforward {step} {
+    variable delay
+    set times [dict get $step time]
+    set rail [dict get $step v(vdd)]
+    set fb [dict get $step v(fb)]
+    set rail_start [lindex $rail 0]
+    set fb_start [lindex $fb 0]
+
+    set size [expr {[tcl::mathfunc::max {*}$rail] - $rail_start}]
+    if {$size < 1e-3} {
+        error "no rail step"
+    }
+    set middle [expr {$rail_start + $size / 2.0}]
+    foreach t $times value $rail {
+        if {$value >= $middle} {
+            set edge [expr {$previous + ($t - $previous) * ($middle - $last) / ($value - $last)}]
+            break
+        }
+        set previous $t
+        set last $value
+    }
+
+    set before [interpolate $times $fb [expr {$edge - 2 * $delay}]]
+    if {abs($before - $fb_start) > 0.02 * $size} {
+        error "FB moves before the rail step"
+    }
+    set time [expr {$edge + $delay}]
+    set rise [expr {[interpolate $times $rail $time] - $rail_start}]
+    return [expr {([interpolate $times $fb $time] - $fb_start) / $rise}]
+}
+
+# ------------------------------------------------------------------------------
 # Figures
 # ------------------------------------------------------------------------------
 proc ladder::figures {sweep} {
@@ -130,6 +218,8 @@ proc ladder::main {} {
         error "SIGNOFF_DIR is not set"
     }
     set figures [figures [read_sweep [file join $env(SIGNOFF_DIR) ladder.txt]]]
+    set step [read_step [file join $env(SIGNOFF_DIR) ladder_step.txt]]
+    lappend figures feedforward_ratio [feedforward $step]
     set report {}
     foreach {name value} $figures {
         lappend report [format "%s = %.5f" $name $value]

@@ -131,13 +131,44 @@ test bad-nan {NaN and Inf are not numbers} -body {
 } -result {0 0 1}
 
 # ------------------------------------------------------------------------------
+# Rail step
+# ------------------------------------------------------------------------------
+# The rail rises 10 mV between 0.500 and 0.502 us. FB jumps by 8.7 mV with it
+# and then falls 5.1 mV over 500 ns, so 5 ns after the middle of the edge it
+# has risen 8.6592 mV.
+
+test step-known {feed-forward fraction 5 ns after the middle of the edge} -body {
+    format %.5f [ladder::feedforward [ladder::read_step [file join $cases linear ladder_step.txt]]]
+} -result {0.86592}
+
+foreach {case pattern} {
+    step_flat       {no rail step}
+    step_moving     {FB moves before the rail step}
+    step_no_fb      {column v(fb) missing*}
+    step_bad_number {*'1.2087000000f+00' is not a finite number*}
+} {
+    test bad-$case "the step measure refuses $case" -body {
+        ladder::feedforward [ladder::read_step [file join $cases $case ladder_step.txt]]
+    } -returnCodes error -match glob -result $pattern
+}
+
+test bad-no-step-file {a missing step file is refused} -body {
+    ladder::read_step [file join $cases peak_early ladder_step.txt]
+} -returnCodes error -match glob -result {no step file*}
+
+# ------------------------------------------------------------------------------
 # Post script
 # ------------------------------------------------------------------------------
 test post-prints {the script prints every figure} -body {
     lassign [run_post [file join $cases linear]] status output
     list $status [llength [split $output "\n"]] \
-        [lindex [split $output "\n"] 0]
-} -result {0 36 {step_pct = 0.39394}}
+        [lindex [split $output "\n"] 0] [lindex [split $output "\n"] end]
+} -result {0 37 {step_pct = 0.39394} {feedforward_ratio = 0.86592}}
+
+test post-fails-no-step {the script fails without a step file and prints no figure} -body {
+    lassign [run_post [file join $cases peak_early]] status output
+    list [expr {$status != 0}] [string match {* = *} $output]
+} -result {1 0}
 
 foreach case {missing_code bad_number empty} {
     test post-fails-$case "the script fails on $case and prints no figure" -body {
