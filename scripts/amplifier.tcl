@@ -274,7 +274,7 @@ proc amplifier::figures {directory} {
     set tran [read_table [file join $directory amplifier_tran.txt]]
 
     set ramp [read_table [file join $directory amplifier_ramp.txt]]
-    set kick [read_table [file join $directory amplifier_skip.txt]]
+    set decision [read_table [file join $directory amplifier_skip.txt]]
 
     set step [steps [column $tran time] [column $tran v(inp_step)] \
                   [column $tran v(out_step)] [column $tran i(vstep)]]
@@ -282,8 +282,8 @@ proc amplifier::figures {directory} {
 
     set offset [skip_offset [column $ramp time] [column $ramp v(inp_skip)] \
                     [column $ramp i(vforce2)] [column $ramp v(skip_skip)] [column $ramp v(vdd_skip)]]
-    set delay [skip_steps [column $kick time] [column $kick v(inp_skip)] \
-                   [column $kick v(skip_skip)] [column $kick v(vdd_skip)]]
+    set delay [skip_steps [column $decision time] [column $decision v(inp_skip)] \
+                   [column $decision v(skip_skip)] [column $decision v(vdd_skip)]]
 
     return [list \
         gain_db           [gain_db $ac] \
@@ -295,6 +295,8 @@ proc amplifier::figures {directory} {
         low_vdd_out_v     [lindex [column $op v(out_low)] 0] \
         skip_offset_mv    [expr {1e3 * $offset}] \
         skip_delay_ns     [expr {1e9 * [worst [dict values $delay]]}] \
+        skip_assert_ns    [expr {1e9 * [dict get $delay assert]}] \
+        skip_release_ns   [expr {1e9 * [dict get $delay release]}] \
         skip_low_supply_v [lindex [column $op v(skip_low)] 0] \
         skip_no_bias_v    [lindex [column $op v(skip_none)] 0]]
 }

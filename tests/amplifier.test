@@ -274,9 +274,11 @@ test script-1 {figures of a known case} -body {
         [near [dict get $figures low_vdd_out_v] 0.51 1e-4] \
         [near [dict get $figures skip_offset_mv] 3.5 1e-3] \
         [near [dict get $figures skip_delay_ns] 60.0 1e-3] \
+        [near [dict get $figures skip_assert_ns] 40.0 1e-3] \
+        [near [dict get $figures skip_release_ns] 60.0 1e-3] \
         [near [dict get $figures skip_low_supply_v] 0.02 1e-6] \
         [near [dict get $figures skip_no_bias_v] 0.01 1e-6]
-} -result {0 {gain_db gm_us clamp_low_v clamp_high_v exit_us idd_ua low_vdd_out_v skip_offset_mv skip_delay_ns skip_low_supply_v skip_no_bias_v} 1 1 1 1 1 1 1 1 1 1 1}
+} -result {0 {gain_db gm_us clamp_low_v clamp_high_v exit_us idd_ua low_vdd_out_v skip_offset_mv skip_delay_ns skip_assert_ns skip_release_ns skip_low_supply_v skip_no_bias_v} 1 1 1 1 1 1 1 1 1 1 1 1 1}
 
 test script-2 {garbled table: non-zero exit and no figure} -body {
     lassign [run_script [file join $cases garbled]] status output

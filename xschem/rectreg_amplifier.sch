@@ -19,7 +19,7 @@ N 0 1300 4520 1300 {lab=VSS}
 T {Bias} 40 -160 0 0 0.5 0.5 {}
 L 4 40 -120 560 -120 {}
 C {sky130_fd_pr/res_high_po.sym} 160 260 0 0 {name=Rb W=0.35 L=400 model=res_high_po spiceprefix=X mult=1
-comment="0.8 V at 2 uA lifts the cascode gates, F1 and F2 near 0.45 V"}
+comment="0.8 V at 2 uA lifts the cascode gates, F1 and F2 near 0.4 V"}
 N 60 200 160 200 {lab=IBIAS}
 N 160 200 160 230 {lab=IBIAS}
 N 140 260 100 260 {lab=VSS}
@@ -37,10 +37,10 @@ N 240 970 240 940 {lab=NB}
 N 160 1000 160 1300 {lab=VSS}
 N 240 1000 240 1300 {lab=VSS}
 C {devices/lab_pin.sym} 440 940 0 1 {name=l1 sig_type=std_logic lab=NB}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 320 200 0 0 {name=MPB L=2 W=8 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
-comment="pfet bias diode, 1 uA unit of every pfet source"}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 320 1000 0 0 {name=MBP L=2 W=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
-comment="1 uA into the pfet bias diode"}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 320 200 0 0 {name=MPB L=2 W=16 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+comment="pfet bias diode, 2 uA at the density of the tail units"}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 320 1000 0 0 {name=MBP L=2 W=8 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+comment="2 uA into the pfet bias diode, wide so the tail current matches the sinks"}
 N 340 200 340 0 {lab=VDD}
 N 300 200 300 250 {lab=PB}
 N 300 250 340 250 {lab=PB}
@@ -212,10 +212,10 @@ N 1420 230 1420 260 {lab=TAIL}
 N 1420 320 1420 1300 {lab=VSS}
 T {Folded cascode and output} 1460 -160 0 0 0.5 0.5 {}
 L 4 1460 -120 2000 -120 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1560 150 0 0 {name=MP1 L=4 W=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
-comment="long for matching at 0.5 uA"}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1840 150 0 0 {name=MP2 L=4 W=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
-comment="long for matching at 0.5 uA"}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1560 150 0 0 {name=MP1 L=6 W=3 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+comment="long for matching at 0.75 uA"}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1840 150 0 0 {name=MP2 L=6 W=3 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+comment="long for matching at 0.75 uA"}
 N 1580 150 1580 0 {lab=VDD}
 N 1860 150 1860 0 {lab=VDD}
 N 1520 60 1820 60 {lab=D1}
@@ -237,9 +237,9 @@ C {devices/lab_pin.sym} 1540 400 0 0 {name=l9 sig_type=std_logic lab=PC}
 C {devices/lab_pin.sym} 1820 400 0 0 {name=l10 sig_type=std_logic lab=PC}
 N 1580 430 1580 770 {lab=D1}
 N 1860 430 1860 770 {lab=OUT}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1560 800 0 0 {name=MNC1 L=6 W=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1560 800 0 0 {name=MNC1 L=9 W=1.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 comment="long and narrow so the split with MNS1 matches"}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1840 800 0 0 {name=MNC2 L=6 W=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1840 800 0 0 {name=MNC2 L=9 W=1.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 comment="long and narrow so the split with MNS2 matches"}
 C {devices/lab_pin.sym} 1540 800 0 0 {name=l11 sig_type=std_logic lab=IBIAS}
 C {devices/lab_pin.sym} 1820 800 0 0 {name=l12 sig_type=std_logic lab=IBIAS}
@@ -252,17 +252,17 @@ N 1860 830 1860 1060 {lab=F2}
 N 1500 520 1500 1060 {lab=F1}
 N 1780 560 1780 1060 {lab=F2}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1480 1150 0 0 {name=MNL0 L=2 W=8 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
-comment="2 uA sink unit, three leave 1 uA for the cascodes"}
+comment="2 uA sink unit"}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1560 1150 0 0 {name=MNL1 L=2 W=8 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
-comment="2 uA sink unit, three leave 1 uA for the cascodes"}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1640 1150 0 0 {name=MNL2 L=2 W=8 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
-comment="2 uA sink unit, three leave 1 uA for the cascodes"}
+comment="2 uA sink unit"}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1640 1150 0 0 {name=MNL2 L=2 W=10 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+comment="2.5 uA, leaves 1.5 uA for the cascodes"}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1760 1150 0 0 {name=MNR0 L=2 W=8 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
-comment="2 uA sink unit, three leave 1 uA for the cascodes"}
+comment="2 uA sink unit"}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1840 1150 0 0 {name=MNR1 L=2 W=8 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
-comment="2 uA sink unit, three leave 1 uA for the cascodes"}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1920 1150 0 0 {name=MNR2 L=2 W=8 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
-comment="2 uA sink unit, three leave 1 uA for the cascodes"}
+comment="2 uA sink unit"}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1920 1150 0 0 {name=MNR2 L=2 W=10 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+comment="2.5 uA, leaves 1.5 uA for the cascodes"}
 N 1500 1120 1500 1060 {lab=F1}
 N 1580 1120 1580 1060 {lab=F1}
 N 1660 1120 1660 1060 {lab=F1}
@@ -315,18 +315,12 @@ N 2180 600 2180 640 {lab=OUT}
 N 2180 700 2180 1300 {lab=VSS}
 T {Low clamp} 2260 -160 0 0 0.5 0.5 {}
 L 4 2260 -120 2760 -120 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2300 150 0 0 {name=MTL0 L=2 W=8 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
-comment="comparator tail unit, two give 2 uA"}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2400 150 0 0 {name=MTL1 L=2 W=8 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
-comment="comparator tail unit, two give 2 uA"}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2300 150 0 0 {name=MTL L=2 W=8 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+comment="1 uA comparator tail, ample for a 2 us clamp exit"}
 N 2320 150 2320 0 {lab=VDD}
-N 2420 150 2420 0 {lab=VDD}
 N 2280 150 2280 90 {lab=PB}
-N 2380 150 2380 90 {lab=PB}
-N 2280 90 2380 90 {lab=PB}
 C {devices/lab_pin.sym} 2280 90 0 0 {name=l17 sig_type=std_logic lab=PB}
 N 2320 180 2320 230 {lab=TL}
-N 2420 180 2420 230 {lab=TL}
 N 2320 230 2580 230 {lab=TL}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2300 330 0 0 {name=MLA L=2 W=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 comment="small gate load on OUT, body at VDD lifts TL"}
@@ -418,27 +412,21 @@ N 2860 960 2880 960 {lab=VSS}
 N 2880 960 2880 1300 {lab=VSS}
 N 3120 960 3140 960 {lab=VSS}
 N 3140 960 3140 1300 {lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2840 1150 0 0 {name=MTH0 L=2 W=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
-comment="comparator tail unit, two give 2 uA"}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2940 1150 0 0 {name=MTH1 L=2 W=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
-comment="comparator tail unit, two give 2 uA"}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2840 1150 0 0 {name=MTH L=2 W=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+comment="1 uA comparator tail, ample for a 2 us clamp exit"}
 N 2860 1120 2860 1060 {lab=TH}
-N 2960 1120 2960 1060 {lab=TH}
 N 2860 1060 3120 1060 {lab=TH}
 N 2860 1150 2860 1300 {lab=VSS}
-N 2960 1150 2960 1300 {lab=VSS}
 N 2820 1150 2820 1210 {lab=NB}
-N 2920 1150 2920 1210 {lab=NB}
-N 2820 1210 2920 1210 {lab=NB}
 C {devices/lab_pin.sym} 2820 1210 0 0 {name=l20 sig_type=std_logic lab=NB}
 T {Skip branch} 3340 -160 0 0 0.5 0.5 {}
 L 4 3340 -120 4520 -120 {}
 T {MNS1 and MNS2 take half of each fold current. MPSF unbalances the branch,} 3340 -110 0 0 0.25 0.25 {}
 T {so SKIP asserts about 3.6 mV above balance. Without bias NOBIAS holds SKIP low.} 3340 -90 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3420 150 0 0 {name=MPSD L=4 W=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
-comment="long for matching at 0.5 uA"}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3580 150 0 0 {name=MPSO L=4 W=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
-comment="long for matching at 0.5 uA"}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3420 150 0 0 {name=MPSD L=4 W=1.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+comment="long for matching at 0.75 uA"}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3580 150 0 0 {name=MPSO L=4 W=1.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+comment="long for matching at 0.75 uA"}
 N 3440 150 3440 0 {lab=VDD}
 N 3600 150 3600 0 {lab=VDD}
 N 3400 90 3400 210 {lab=DS}
@@ -448,7 +436,7 @@ N 3400 210 3440 210 {lab=DS}
 N 3440 180 3440 770 {lab=DS}
 N 3600 180 3600 770 {lab=ZS}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3700 150 0 0 {name=MPSF L=2.4 W=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
-comment="0.11 uA sets the skip level near 3.6 mV above balance"}
+comment="0.14 uA sets the skip level near 3.6 mV above balance"}
 N 3720 150 3720 0 {lab=VDD}
 N 3680 150 3680 90 {lab=PB}
 C {devices/lab_pin.sym} 3680 90 0 0 {name=l21 sig_type=std_logic lab=PB}
@@ -458,9 +446,9 @@ C {devices/capa.sym} 3380 530 0 0 {name=CW11 value=3f
 comment="wire estimate"}
 N 3380 500 3440 500 {lab=DS}
 N 3380 560 3380 1300 {lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3420 800 0 0 {name=MNS2 L=6 W=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3420 800 0 0 {name=MNS2 L=9 W=1.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 comment="matches MNC2, takes half the F2 fold current"}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3580 800 0 0 {name=MNS1 L=6 W=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3580 800 0 0 {name=MNS1 L=9 W=1.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 comment="matches MNC1, takes half the F1 fold current"}
 C {devices/lab_pin.sym} 3400 800 0 0 {name=l22 sig_type=std_logic lab=IBIAS}
 C {devices/lab_pin.sym} 3560 800 0 0 {name=l23 sig_type=std_logic lab=IBIAS}
