@@ -52,13 +52,13 @@ N 480 -560 520 -560 {lab=W1}
 N 520 -560 520 -480 {lab=W1}
 N 320 -480 600 -480 {lab=W1}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 680 -560 0 0 {name=MP1
-W=1200
+W=1320
 L=0.5
-nf=60
+nf=66
 mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X
-comment="60 fingers of 20 um: 5.9 ohm at tt, 7.7 at ss_hot"}
+comment="66 fingers of 20 um: 5.3 ohm at tt, 7.0 at ss_hot, 7.5 with the drawn straps and contacts"}
 N 700 -640 700 -590 {lab=AC1}
 N 620 -560 660 -560 {lab=G1}
 N 700 -560 740 -560 {lab=W1}
@@ -99,13 +99,13 @@ N 480 -280 520 -280 {lab=W2}
 N 520 -280 520 -200 {lab=W2}
 N 320 -200 600 -200 {lab=W2}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 680 -280 0 0 {name=MP2
-W=1200
+W=1320
 L=0.5
-nf=60
+nf=66
 mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X
-comment="60 fingers of 20 um: 5.9 ohm at tt, 7.7 at ss_hot"}
+comment="66 fingers of 20 um: 5.3 ohm at tt, 7.0 at ss_hot, 7.5 with the drawn straps and contacts"}
 N 700 -360 700 -310 {lab=AC2}
 N 620 -280 660 -280 {lab=G2}
 N 700 -280 740 -280 {lab=W2}
@@ -117,13 +117,13 @@ L 4 260 -95 860 -95 {}
 N 60 -640 60 20 {lab=AC1}
 N 100 -360 100 -20 {lab=AC2}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 240 100 0 0 {name=MN1
-W=600
+W=720
 L=0.5
-nf=30
+nf=36
 mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X
-comment="30 fingers of 20 um: 3.8 ohm at tt, 5.2 at ss_hot, gate at 3.4 V"}
+comment="36 fingers of 20 um: 3.1 ohm at tt, 4.3 at ss_hot, 4.8 drawn, gate at 3.4 V. Widened ahead of the pass devices because the coil drives its gate"}
 N 260 70 260 20 {lab=AC1}
 N 60 20 440 20 {lab=AC1}
 N 220 100 180 100 {lab=AC2}
@@ -132,13 +132,13 @@ N 260 130 260 200 {lab=VSS}
 N 260 100 300 100 {lab=VSS}
 N 300 100 300 200 {lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 480 100 0 0 {name=MN2
-W=600
+W=720
 L=0.5
-nf=30
+nf=36
 mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X
-comment="30 fingers of 20 um: 3.8 ohm at tt, 5.2 at ss_hot, gate at 3.4 V"}
+comment="36 fingers of 20 um: 3.1 ohm at tt, 4.3 at ss_hot, 4.8 drawn, gate at 3.4 V. Widened ahead of the pass devices because the coil drives its gate"}
 N 500 70 500 -20 {lab=AC2}
 N 100 -20 500 -20 {lab=AC2}
 N 460 100 440 100 {lab=AC1}
