@@ -16,24 +16,26 @@ namespace eval bridge {
     # ring that is contacted to metal 1
     #  name  kind  nf  finger  x        y       gate   ring
     variable devices {
-        P1   pfet  60  20      -43.745   0.000  left   right
+        P1   pfet  66  20      -46.115   0.000  left   right
         WA1  pfet   4  10      -13.675   5.000  right  bottom
         WB1  pfet   4  10       -5.725   5.000  right  bottom
         WB2  pfet   4  10        5.725   5.000  left   bottom
         WA2  pfet   4  10       13.675   5.000  left   bottom
-        P2   pfet  60  20       43.745   0.000  right  left
-        N1   nfet  30  20      -43.745  34.800  right  top
-        N2   nfet  30  20       43.745  34.800  left   top
+        P2   pfet  66  20       46.115   0.000  right  left
+        N1   nfet  36  20      -46.115  34.800  right  top
+        N2   nfet  36  20       46.115  34.800  left   top
     }
 
-    # Straps, bottom and top of each, in um
+    # Straps, bottom and top of each, in um, and the half length of the long
+    # ones
+    variable span  75.0
     variable vout  {-23.0 -13.0}
     variable ac    { 13.0  19.0}
     variable vss   { 48.0  54.0}
     variable well  { -3.0  -2.4}
     variable vdd   { -5.0  -4.4}
     variable cross { 20.5  22.0}
-    variable ring  {-74.0 -26.0 74.0 57.0}
+    variable ring  {-79.0 -26.0 79.0 57.0}
 }
 
 # ------------------------------------------------------------------------------
@@ -200,6 +202,7 @@ proc bridge::draw {cell} {
     variable vdd
     variable cross
     variable ring
+    variable span
 
     load $cell
     select top cell
@@ -221,9 +224,9 @@ proc bridge::draw {cell} {
     }
 
     # Power straps
-    strap -70.0 [lindex $vout 0] 70.0 [lindex $vout 1]
-    strap -70.0 [lindex $ac 0] -1.5 [lindex $ac 1]
-    strap 1.5 [lindex $ac 0] 70.0 [lindex $ac 1]
+    strap -$span [lindex $vout 0] $span [lindex $vout 1]
+    strap -$span [lindex $ac 0] -1.5 [lindex $ac 1]
+    strap 1.5 [lindex $ac 0] $span [lindex $ac 1]
     strap [lindex $ring 0] [lindex $vss 0] [lindex $ring 2] [lindex $vss 1]
 
     # Low-side rings up to VSS
@@ -283,20 +286,21 @@ proc bridge::draw {cell} {
             [expr {$x2 - 0.215}] [expr {$y2 - 0.215}]
     }
 
-    # Ports
+    # Ports, made in the order of the schematic's subcircuit line, because
+    # Magic numbers them in that order and the extracted netlist follows it
     lassign $well w1 w2
     lassign $vdd v1 v2
+    set g1 [lindex $spine(P1) 0]
+    set g2 [lindex $spine(P2) 0]
     pin AC1  m4 -46.0  15.0 -41.0  17.0
     pin AC2  m4  41.0  15.0  46.0  17.0
     pin VOUT m4  -2.5 -19.0   2.5 -17.0
-    pin VSS  m4  -2.5  50.0   2.5  52.0
     pin VDD  m1  -1.0  $v1    1.0  $v2
-    pin W1   m1  -8.0  $w1   -7.0  $w2
-    pin W2   m1   7.0  $w1    8.0  $w2
-    set g1 [lindex $spine(P1) 0]
-    set g2 [lindex $spine(P2) 0]
+    pin VSS  m4  -2.5  50.0   2.5  52.0
     pin G1   m1  [expr {$g1 - 0.25}] -1.0 [expr {$g1 + 0.25}] 1.0
     pin G2   m1  [expr {$g2 - 0.25}] -1.0 [expr {$g2 + 0.25}] 1.0
+    pin W1   m1  -8.0  $w1   -7.0  $w2
+    pin W2   m1   7.0  $w1    8.0  $w2
 
     select top cell
     writeall force $cell {*}[cellname list children $cell]

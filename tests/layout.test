@@ -57,7 +57,7 @@ set results [magic_results {
     {load probe}
     {select top cell}
     {edit}
-    {puts "RESULT p1 [bridge::device P1 pfet 60 20 -43.745 0.0 right]"}
+    {puts "RESULT p1 [bridge::device P1 pfet 66 20 -46.115 0.0 right]"}
     {bridge::draw rectreg_bridge}
     {select top cell}
     {units microns}
@@ -70,22 +70,22 @@ set results [magic_results {
 # ------------------------------------------------------------------------------
 # Placement
 # ------------------------------------------------------------------------------
-# A 60-finger pfet of 20 um fingers spans 59 finger pitches of 0.79 um plus
+# A 66-finger pfet of 20 um fingers spans 65 finger pitches of 0.79 um plus
 # 3.08 um of end contacts, guard ring and well (a 4-finger one is 5.45 um
-# wide), and 20 um plus 2.97 um in height. Centred on (-43.745, 0) it covers
-# x from -68.59 to -18.90 and y from -11.485 to 11.485.
+# wide), and 20 um plus 2.97 um in height. Centred on (-46.115, 0) it covers
+# x from -73.33 to -18.90 and y from -11.485 to 11.485.
 
 test place-pass-device {P1 lands where its centre and finger count put it} -body {
-    near_list [dict get $results p1] {-68.59 -11.485 -18.90 11.485}
+    near_list [dict get $results p1] {-73.33 -11.485 -18.90 11.485}
 } -result 1
 
-test finger-edges {the first and last finger edges of P1 lie 47.4 um apart} -body {
-    near_list [list [bridge::stripe -43.745 60 0] [bridge::stripe -43.745 60 60]] \
-        {-67.445 -20.045} 1e-9
+test finger-edges {the first and last finger edges of P1 lie 52.14 um apart} -body {
+    near_list [list [bridge::stripe -46.115 66 0] [bridge::stripe -46.115 66 66]] \
+        {-72.185 -20.045} 1e-9
 } -result 1
 
 test cell-outline {the bridge ends at its outer guard ring} -body {
-    near_list [dict get $results cell] {-74 -26 74 57}
+    near_list [dict get $results cell] {-79 -26 79 57}
 } -result 1
 
 test cell-ports {every port of the schematic is labelled} -body {
