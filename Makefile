@@ -14,7 +14,7 @@ NETLISTS   := $(LEAVES:%=build/netlist/%.spice)
 
 export PDK_ROOT PDK
 
-.PHONY: all netlists layout sim test headroom crossings clean
+.PHONY: all netlists layout extract sim test headroom crossings clean
 
 all: netlists
 
@@ -39,6 +39,20 @@ build/layout/rectreg_bridge.mag: layout/rectreg_bridge.tcl
 	cd $(@D) && echo 'source $(CURDIR)/$<; bridge::build rectreg_bridge' \
 	  | magic -dnull -noconsole -rcfile $(MAGICRC) > rectreg_bridge.log 2>&1 \
 	  || { cat rectreg_bridge.log; exit 1; }
+
+# Bridge extraction, capacitance only, one device per schematic device.
+# Magic runs on copies of the cells so that its .ext files stay out of
+# build/layout.
+extract: build/merged/rectreg_bridge.spice
+
+build/merged/rectreg_bridge.spice: build/layout/rectreg_bridge.mag layout/rectreg_extract.tcl
+	rm -rf $(@D)
+	mkdir -p $(@D)
+	cp build/layout/*.mag $(@D)
+	cd $(@D) && echo 'source $(CURDIR)/layout/rectreg_extract.tcl; extraction::build rectreg_bridge' \
+	  | magic -dnull -noconsole -rcfile $(MAGICRC) > rectreg_bridge.log 2>&1 \
+	  || { cat rectreg_bridge.log; exit 1; }
+	@grep -q '^\.subckt rectreg_bridge ' $@ || { cat $(@D)/rectreg_bridge.log; rm -f $@; exit 1; }
 
 # Main job: the whole macro at typical
 sim: netlists

@@ -8,7 +8,10 @@ namespace import ::tcltest::*
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 set script [file join $root layout rectreg_bridge.tcl]
+set extract_script [file join $root layout rectreg_extract.tcl]
+set cases [file join $here cases layout]
 source $script
+source $extract_script
 
 # ------------------------------------------------------------------------------
 # Magic in batch
@@ -16,14 +19,15 @@ source $script
 # Runs Tcl lines in Magic, in a folder of their own, and returns a dict of the
 # values that they print as "RESULT name value".
 proc magic_results {lines} {
-    global env script
+    global env script extract_script
     set pdk_root [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
     set rcfile [file join $pdk_root sky130A libs.tech magic sky130A.magicrc]
     set folder [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] \
         layout_test_[pid]]
     file delete -force $folder
     file mkdir $folder
-    set input [join [list "source $script" {*}$lines "quit -noprompt"] "\n"]
+    set input [join [list "source $script" "source $extract_script" {*}$lines \
+        "quit -noprompt"] "\n"]
     try {
         set output [exec -ignorestderr sh -c "cd '$folder' && magic -dnull -noconsole -rcfile '$rcfile' 2>&1" \
             << $input]
@@ -51,8 +55,8 @@ proc near_list {values expected {tolerance 0.003}} {
     return 1
 }
 
-# One Magic run serves every placement test: a lone P1 in a scratch cell, then
-# the whole bridge.
+# One Magic run serves every placement test and the extraction test: a lone
+# P1 in a scratch cell, then the whole bridge, extracted finger by finger.
 set results [magic_results {
     {load probe}
     {select top cell}
@@ -65,6 +69,13 @@ set results [magic_results {
     {set ports {}}
     {for {set i [port first]} {$i <= [port last]} {incr i} {lappend ports [port $i name]}}
     {puts "RESULT ports [lsort $ports]"}
+    {extraction::flat_netlist rectreg_bridge fingers.spice}
+    {set lines [extraction::read_lines fingers.spice]}
+    {puts "RESULT fingers [llength [lsearch -all -regexp $lines {^X}]]"}
+    {puts "RESULT capacitors [lsearch -all -inline -regexp $lines {^C}]"}
+    {set merged [extraction::merge $lines]}
+    {puts "RESULT devices [lsearch -all -inline -regexp $merged {^X}]"}
+    {puts "RESULT merged_capacitors [lsearch -all -inline -regexp $merged {^C}]"}
 }]
 
 # ------------------------------------------------------------------------------
@@ -91,6 +102,89 @@ test cell-outline {the bridge ends at its outer guard ring} -body {
 test cell-ports {every port of the schematic is labelled} -body {
     dict get $results ports
 } -result {AC1 AC2 G1 G2 VDD VOUT VSS W1 W2}
+
+# ------------------------------------------------------------------------------
+# Finger merging
+# ------------------------------------------------------------------------------
+proc merged_devices {case} {
+    set lines [extraction::merge [extraction::read_lines \
+        [file join $::cases $case netlist.spice]]]
+    lsearch -all -inline -regexp $lines {^X}
+}
+
+proc parameter {line key} {
+    regexp " $key=(\\S+)" $line -> value
+    return $value
+}
+
+# Three 20 um fingers, the last one drawn the other way round, so its
+# 5.8 um2 source end is the drain of the merged device.
+test merge-fingers {three fingers become one device with summed sizes} -body {
+    set devices [merged_devices fingers]
+    set device [lindex $devices 0]
+    list [llength $devices] [lrange $device 0 5] \
+        [parameter $device w] [parameter $device nf] [parameter $device l] \
+        [near_list [list [parameter $device ad] [parameter $device as] \
+            [parameter $device pd] [parameter $device ps]] \
+            {14.5 8.7 101.45 60.87} 1e-9]
+} -result {1 {X0 A G B VSS sky130_fd_pr__nfet_g5v0d10v5} 60 3 0.5 1}
+
+test merge-keeps-capacitors {every capacitor line is kept as written} -body {
+    set lines [extraction::merge [extraction::read_lines \
+        [file join $cases fingers netlist.spice]]]
+    lsearch -all -inline -regexp $lines {^C}
+} -result {{C0 A B 1.5f} {C1 G VSS 0} {C2 A VSS 0.25p $ **FLOATING}}
+
+test merge-groups {fingers merge only with their own width, gate, length and model} -body {
+    set summary {}
+    foreach device [merged_devices groups] {
+        lappend summary [lindex $device 0] [parameter $device w] \
+            [parameter $device nf] [parameter $device ad] [parameter $device as]
+    }
+    set summary
+} -result {X0 40 2 3 3 X1 10 1 2 1 X2 20 1 2 1 X4 20 1 2 1 X5 20 1 2 1}
+
+test merge-file {the merged netlist is written with its subcircuit lines} -body {
+    set target [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] \
+        merged_[pid].spice]
+    extraction::merge_file [file join $cases fingers netlist.spice] $target
+    set lines [extraction::read_lines $target]
+    file delete $target
+    list [lindex $lines 2] [llength [lsearch -all -regexp $lines {^X}]] \
+        [lsearch -inline $lines .ends]
+} -result {{.subckt demo A B G VSS} 1 .ends}
+
+# The drawn bridge holds 66 fingers in each pass device, 36 in each low-side
+# device and 4 in each well switch.
+test merge-bridge {every finger of the drawn bridge lands in one of 8 devices} -body {
+    set count 0
+    foreach device [dict get $results devices] {
+        incr count [parameter $device nf]
+    }
+    list [dict get $results fingers] [llength [dict get $results devices]] $count
+} -result {220 8 220}
+
+test merge-bridge-capacitors {the bridge keeps every extracted capacitor} -body {
+    set before [dict get $results capacitors]
+    list [expr {[llength $before] > 20}] \
+        [expr {$before eq [dict get $results merged_capacitors]}]
+} -result {1 1}
+
+foreach {case pattern} {
+    garbled   {parameter 'w=2O' of X1 is not a number}
+    no_width  {X0 has no w}
+    resistor  {unparsed line 'R0 A B 12.5'}
+    empty     {the netlist holds no device}
+    no_model  {device line 'X0 A G B' has no model}
+} {
+    test merge-bad-$case "merging refuses $case" -body {
+        merged_devices $case
+    } -returnCodes error -result $pattern
+}
+
+test merge-bad-no-file {a missing netlist is refused} -body {
+    extraction::read_lines [file join $cases none netlist.spice]
+} -returnCodes error -match glob -result {no netlist *}
 
 # ------------------------------------------------------------------------------
 # Refused arguments

@@ -1,0 +1,4 @@
+.subckt demo A B G VSS
+X0 A G B VSS sky130_fd_pr__nfet_g5v0d10v5 ad=2.9 pd=20.29 as=2.9 ps=20.29 w=20 l=0.5
+X1 A G B VSS sky130_fd_pr__nfet_g5v0d10v5 ad=2.9 pd=20.29 as=2.9 ps=20.29 w=2O l=0.5
+.ends

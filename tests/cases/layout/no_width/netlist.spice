@@ -1,0 +1,3 @@
+.subckt demo A B G VSS
+X0 A G B VSS sky130_fd_pr__nfet_g5v0d10v5 ad=2.9 pd=20.29 as=2.9 ps=20.29 l=0.5
+.ends
