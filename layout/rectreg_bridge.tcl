@@ -26,8 +26,7 @@ namespace eval bridge {
         N2   nfet  36  20       46.115  34.800  left   top
     }
 
-    # Straps, bottom and top of each, in um, and the half length of the long
-    # ones
+    # Half length of the long straps, then bottom and top of each strap, in um
     variable span  75.0
     variable vout  {-23.0 -13.0}
     variable ac    { 13.0  19.0}
