@@ -13,8 +13,8 @@
 Xbridge  AC1 AC2 VOUT VDD VSS G1 G2 W1 W2                 rectreg_bridge
 
 * gate control
-Xcomp1   AC1 VDD VDD VSS W1 IBIAS1 VCTRL READY G1         rectreg_comparator
-Xcomp2   AC2 VDD VDD VSS W2 IBIAS2 VCTRL READY G2         rectreg_comparator
+Xcomp1   AC1 VDD VDD VSS W1 IBIAS1 VCTRL SKIP READY G1    rectreg_comparator
+Xcomp2   AC2 VDD VDD VSS W2 IBIAS2 VCTRL SKIP READY G2    rectreg_comparator
 
 * regulation loop
 Xamp     FB VREF VCTRL SKIP VDD VSS IBIAS3                rectreg_amplifier
