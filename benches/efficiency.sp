@@ -9,7 +9,7 @@
 .param iload        = 5m
 .param code         = 16
 .param vstart       = {0.97 * 3.3}
-.param vpreset      = {1.55 + 1.1 * (vdd - 4.0) + 40 * (5m - iload)}
+.param vpreset      = {preset(vdd, iload)}
 
 * coil and macro
 Xcoil    AC1      AC2      coil voc={vdd}
@@ -36,13 +36,13 @@ Xtrim    TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 RAIL 0 trimcode code={code}
 * from one time point to the next and can stall the time step.
 .option xmu=0.45
 
-.tran 1n 20u uic
-.save v(RAIL) v(AC1P) v(AC2P) i(Vac1) i(Vac2) i(Vload) v(xdut.g1) v(xdut.g2) v(xdut.vctrl)
+.tran 1n 16u uic
+.save v(RAIL) v(AC1P) v(AC2P) i(Vac1) i(Vac2) i(Vload) v(xdut.g1) v(xdut.g2) v(xdut.w1) v(xdut.w2) v(xdut.vctrl)
 
 .control
 run
 set wr_singlescale
 set wr_vecnames
-wrdata efficiency.txt v(RAIL) v(AC1P) v(AC2P) i(Vac1) i(Vac2) i(Vload) v(xdut.g1) v(xdut.g2) v(xdut.vctrl)
+wrdata efficiency.txt v(RAIL) v(AC1P) v(AC2P) i(Vac1) i(Vac2) i(Vload) v(xdut.g1) v(xdut.g2) v(xdut.w1) v(xdut.w2) v(xdut.vctrl)
 .endc
 .end

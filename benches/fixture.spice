@@ -2,6 +2,11 @@
 * fixture.spice  Coil, output capacitor and reference of the benches
 * ------------------------------------------------------------------------------
 
+* loop preset
+* Settled amplifier output at tt: near 2.0 V at 4.0 V and 5 mA, at the
+* least-conduction clamp (2.9 V) wherever the loop skips half-cycles.
+.func preset(amplitude, load) {min(2.9, 2.0 + 2.0 * (amplitude - 4.0) + 200 * (5m - load))}
+
 * receiving coil
 * The open-circuit amplitude drives a 1.0 uH, 137.8 pF tank (13.56 MHz, Q of 20)
 * behind 10 ohm. Each terminal has a 100 Mohm leak so that the floating source

@@ -9,8 +9,8 @@
 
 * Loop preset near the settled amplifier output at tt, and a longer run at
 * light load, where an overshoot bleeds off at the quiescent rate only.
-.param vpreset = {1.55 + 1.1 * (vdd - 4.0) + 40 * (5m - iload)}
-.param tstop   = {iload < 1m ? 40u : 20u}
+.param vpreset = {preset(vdd, iload)}
+.param tstop   = {iload < 1m ? 16u : 12u}
 
 * coil and macro
 Xcoil    AC1 AC2 coil voc={vdd}

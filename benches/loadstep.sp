@@ -12,7 +12,7 @@
 .param tedge        = 5n
 .param code         = 16
 .param vstart       = {0.97 * 3.3}
-.param vpreset      = {1.55 + 1.1 * (vdd - 4.0) + 40 * (5m - ilow)}
+.param vpreset      = {preset(vdd, ilow)}
 
 * coil and macro
 Xcoil    AC1      AC2      coil voc={vdd}

@@ -8,7 +8,7 @@
 
 .param code         = 16
 .param vstart       = {0.97 * 3.3}
-.param vpreset      = {1.55 + 1.1 * (vdd - 4.0) + 40 * 5m}
+.param vpreset      = {preset(vdd, 0)}
 
 * coil and macro
 Xcoil    AC1      AC2      coil voc={vdd}
@@ -33,7 +33,7 @@ Xtrim    TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 RAIL 0 trimcode code={code}
 * from one time point to the next and can stall the time step.
 .option xmu=0.45
 
-.tran 1n 40u uic
+.tran 1n 20u uic
 .save v(RAIL) i(Vdd) v(xdut.g1) v(xdut.g2)
 
 .control

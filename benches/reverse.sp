@@ -9,7 +9,7 @@
 .param iload        = 5m
 .param code         = 16
 .param vstart       = {0.97 * 3.3}
-.param vpreset      = {1.55 + 1.1 * (vdd - 4.0) + 40 * (5m - iload)}
+.param vpreset      = {preset(vdd, iload)}
 
 * coil and macro
 Xcoil    AC1      AC2      coil voc={vdd}
@@ -37,13 +37,13 @@ Xtrim    TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 RAIL 0 trimcode code={code}
 * off, and the measure would count that ringing as reverse charge.
 .option xmu=0.45
 
-.tran 1n 20u uic
-.save v(RAIL) v(AC1P) v(AC2P) i(Vout) v(xdut.g1) v(xdut.g2)
+.tran 1n 14u uic
+.save v(RAIL) v(AC1P) v(AC2P) i(Vout) v(xdut.g1) v(xdut.g2) v(xdut.w1) v(xdut.w2)
 
 .control
 run
 set wr_singlescale
 set wr_vecnames
-wrdata reverse.txt v(RAIL) v(AC1P) v(AC2P) i(Vout) v(xdut.g1) v(xdut.g2)
+wrdata reverse.txt v(RAIL) v(AC1P) v(AC2P) i(Vout) v(xdut.g1) v(xdut.g2) v(xdut.w1) v(xdut.w2)
 .endc
 .end

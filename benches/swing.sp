@@ -11,7 +11,7 @@
 .param fam          = 100k
 .param code         = 16
 .param vstart       = {0.97 * 3.3}
-.param vpreset      = {1.55 + 1.1 * (4.3 - 4.0) + 40 * (5m - iload)}
+.param vpreset      = {preset(4.3, iload)}
 
 * coil swinging by 0.3 V either side of vdd, and the macro
 Xcoil    AC1      AC2      coil voc={vdd} depth={swing / vdd} fam={fam}

@@ -16,6 +16,7 @@ proc efficiency::figures {path} {
     variable min_pulses
     set data [measure::load $path {
         v(rail) v(ac1p) v(ac2p) i(vac1) i(vac2) i(vload) v(xdut.g1) v(xdut.g2) v(xdut.vctrl)
+        v(xdut.w1) v(xdut.w2)
     }]
     measure::require_finite $data
     set time  [measure::vector $data time]
@@ -53,7 +54,16 @@ proc efficiency::figures {path} {
         set most [expr {max($most, [lindex $half 3])}]
     }
 
+    # well junctions of both pass devices
+    set ac1 [measure::vector $data v(ac1p)]
+    set ac2 [measure::vector $data v(ac2p)]
+    set well1 [measure::vector $data v(xdut.w1)]
+    set well2 [measure::vector $data v(xdut.w2)]
+    set forward [measure::well_forward $time [list \
+        [list $ac1 $well1] [list $rail $well1] [list $ac2 $well2] [list $rail $well2]] $start $stop]
+
     return [dict create \
+        well_forward_v $forward \
         eff_pct    [expr {100.0 * $load_power / $input_power}] \
         pulses_max $most \
         vctrl_v    [measure::mean $time [measure::vector $data v(xdut.vctrl)] $start $stop]]
@@ -65,5 +75,6 @@ if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
         measure::report eff_pct    [dict get $figures eff_pct]
         measure::report pulses_max [dict get $figures pulses_max] %d
         measure::report vctrl_v    [dict get $figures vctrl_v]
+        measure::report well_forward_v [dict get $figures well_forward_v]
     }
 }

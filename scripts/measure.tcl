@@ -279,6 +279,22 @@ proc measure::require_settled {time rail gates level start stop min_pulses} {
     return $slope
 }
 
+# Largest forward bias of any p+ diffusion over its n-well in the window, 0
+# when none is forward-biased. Each junction is a {diffusion well} pair of
+# value lists on the time scale.
+proc measure::well_forward {time junctions start stop} {
+    set worst 0.0
+    foreach junction $junctions {
+        lassign $junction diffusion well
+        foreach t $time p $diffusion w $well {
+            if {$t >= $start && $t <= $stop} {
+                set worst [expr {max($worst, $p - $w)}]
+            }
+        }
+    }
+    return $worst
+}
+
 # Print one figure in the form that the sign-off reads.
 proc measure::report {name value {format %.6g}} {
     puts [format "%s = $format" $name $value]

@@ -7,7 +7,7 @@ source [file join [file dirname [info script]] measure.tcl]
 # At 5.0 V the loop fires in bursts, and the rail ripples by about 20 mV
 # around a flat mean. A long window keeps that ripple out of the slope check.
 namespace eval reverse {
-    variable window     12e-6
+    variable window     8e-6
     variable min_pulses 8
     variable min_driven 8
 }
@@ -19,7 +19,9 @@ proc reverse::figures {path} {
     variable window
     variable min_pulses
     variable min_driven
-    set data [measure::load $path {v(rail) v(ac1p) v(ac2p) i(vout) v(xdut.g1) v(xdut.g2)}]
+    set data [measure::load $path {
+        v(rail) v(ac1p) v(ac2p) i(vout) v(xdut.g1) v(xdut.g2) v(xdut.w1) v(xdut.w2)
+    }]
     measure::require_finite $data
     set time  [measure::vector $data time]
     set rail  [measure::vector $data v(rail)]
@@ -56,7 +58,15 @@ proc reverse::figures {path} {
     if {$driven < $min_driven} {
         error "only $driven driven half-cycles in the window, $min_driven needed"
     }
-    return [dict create reverse_pct $worst driven_half_cycles $driven]
+    # well junctions of both pass devices
+    set ac1 [measure::vector $data v(ac1p)]
+    set ac2 [measure::vector $data v(ac2p)]
+    set well1 [measure::vector $data v(xdut.w1)]
+    set well2 [measure::vector $data v(xdut.w2)]
+    set forward [measure::well_forward $time [list \
+        [list $ac1 $well1] [list $rail $well1] [list $ac2 $well2] [list $rail $well2]] $start $stop]
+
+    return [dict create reverse_pct $worst driven_half_cycles $driven well_forward_v $forward]
 }
 
 if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
@@ -64,5 +74,6 @@ if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
         set figures [reverse::figures [file join $env(SIGNOFF_DIR) reverse.txt]]
         measure::report reverse_pct        [dict get $figures reverse_pct]
         measure::report driven_half_cycles [dict get $figures driven_half_cycles] %d
+        measure::report well_forward_v     [dict get $figures well_forward_v]
     }
 }

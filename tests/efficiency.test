@@ -58,11 +58,26 @@ proc gate {t on {extra {}}} {
     return 3.3
 }
 
+# Well at 50 mV above the higher of its coil terminal and the 3.3 V rail,
+# except in the listed period, where it sits the given depth below that
+# level for the middle tenth of the period.
+proc well {t terminal dip} {
+    set level [expr {max($terminal, 3.3) + 0.05}]
+    if {[llength $dip] == 2} {
+        lassign $dip index depth
+        set ph [phase $t]
+        if {int($t / $::period) == $index && $ph >= 0.45 && $ph < 0.55} {
+            return [expr {max($terminal, 3.3) - $depth}]
+        }
+    }
+    return $level
+}
+
 # Coil terminals 3 +/- 1 V in antiphase, currents 2 mA (1 +/- sin), so that
 # 14 mW flows in, and 3 mA out at 3.3 V, so that 9.9 mW reaches the load.
 proc efficiency_run {name args} {
     set options [dict merge {
-        rail {3.3} sign 1.0 extra1 {} extra2 {} vctrl {1.25} drop {}
+        rail {3.3} sign 1.0 extra1 {} extra2 {} vctrl {1.25} drop {} dip1 {} dip2 {}
     } $args]
     dict with options {}
     set columns [dict create \
@@ -74,7 +89,9 @@ proc efficiency_run {name args} {
         i(Vload)      {3e-3} \
         v(xdut.g1)    "\[gate \$t 0.1 {$extra1}\]" \
         v(xdut.g2)    "\[gate \$t 0.6 {$extra2}\]" \
-        v(xdut.vctrl) $vctrl]
+        v(xdut.vctrl) $vctrl \
+        v(xdut.w1)    "\[well \$t \[expr {3.0 + \[wave \$t\]}\] {$dip1}\]" \
+        v(xdut.w2)    "\[well \$t \[expr {3.0 - \[wave \$t\]}\] {$dip2}\]"]
     foreach name_dropped $drop {
         dict unset columns $name_dropped
     }
@@ -104,6 +121,26 @@ test efficiency-known {load power over input power} -body {
          [dict get $figures pulses_max] \
          [near [dict get $figures vctrl_v] 1.25 1e-9]
 } -result {1 1 1}
+
+test well-reverse-biased {wells above every junction read zero} -body {
+    dict get [efficiency::figures [efficiency_run wells]] well_forward_v
+} -result 0.0
+
+test well-worst-on-first {the larger dip wins, first device deeper} -body {
+    near [dict get [efficiency::figures [efficiency_run dip_a dip1 {60 0.25} dip2 {70 0.1}]] well_forward_v] 0.25 1e-9
+} -result 1
+
+test well-worst-on-second {} -body {
+    near [dict get [efficiency::figures [efficiency_run dip_b dip1 {60 0.1} dip2 {70 0.25}]] well_forward_v] 0.25 1e-9
+} -result 1
+
+test well-before-window {a dip before the window is not counted} -body {
+    dict get [efficiency::figures [efficiency_run dip_c dip1 {5 0.4}]] well_forward_v
+} -result 0.0
+
+test well-missing-vector {} -body {
+    efficiency::figures [efficiency_run no_well drop v(xdut.w2)]
+} -returnCodes error -match glob -result {*has no vector v(xdut.w2)}
 
 test efficiency-input-sign {input power that reads negative is refused} -body {
     efficiency::figures [efficiency_run reversed sign -1.0]
@@ -145,12 +182,12 @@ test finite-passes-numbers {} -body {
 # Post script
 # ==============================================================================
 
-test post-good {three figures in the row's units} -body {
+test post-good {four figures in the row's units} -body {
     efficiency_run script
     lassign [run_post script] status output
     list $status [regexp -all -line {^\w+ = \S+$} $output] \
          [regexp -line {^eff_pct = 70\.71} $output] [regexp -line {^pulses_max = 1$} $output]
-} -result {0 3 1 1}
+} -result {0 4 1 1}
 
 proc corrupt {name old new} {
     set path [efficiency_run $name]

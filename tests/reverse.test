@@ -90,9 +90,22 @@ proc vout_current {t} {
     return 0.0
 }
 
+# Well of the first device dipped below its junctions in one period late in
+# the window, by the shape's dip plus the usual 50 mV of margin.
+proc well_dip {t} {
+    if {int($t / $::period) == 180 && [phase_of $t] < 0.1} {
+        return [expr {0.05 + [dict get $::shape dip]}]
+    }
+    return 0.0
+}
+
+proc phase_of {t} {
+    expr {fmod($t / $::period, 1.0)}
+}
+
 proc reverse_run {name args} {
     set ::shape [dict merge {
-        ratios {0.06 0.12} single {} skip 0 double 0 leak 1e-3 sign 1.0 rail 3.3 drop {}
+        ratios {0.06 0.12} single {} skip 0 double 0 leak 1e-3 sign 1.0 rail 3.3 drop {} dip 0.0
     } $args]
     set columns [dict create \
         v(RAIL)    [dict get $::shape rail] \
@@ -100,7 +113,9 @@ proc reverse_run {name args} {
         v(AC2P)    {3.0 - sin(2 * $::pi * $t / $::period)} \
         i(Vout)    {[vout_current $t]} \
         v(xdut.g1) {[gate_wave $t 0]} \
-        v(xdut.g2) {[gate_wave $t 1]}]
+        v(xdut.g2) {[gate_wave $t 1]} \
+        v(xdut.w1) {max(3.0 + sin(2 * $::pi * $t / $::period), 3.3) + 0.05 - [well_dip $t]} \
+        v(xdut.w2) {max(3.0 - sin(2 * $::pi * $t / $::period), 3.3) + 0.05}]
     foreach dropped [dict get $::shape drop] {
         dict unset columns $dropped
     }
@@ -120,9 +135,9 @@ proc run_post {name} {
     return [list $status $output]
 }
 
-# The 12 us window of a 14 us run holds the half-cycles from 27.0 to 189.5
+# The 8 us window of a 14 us run holds the half-cycles from 81.4 to 189.8
 # periods.
-set whole_halves 325
+set whole_halves 217
 
 # ==============================================================================
 # Shared measures
@@ -181,25 +196,31 @@ test reverse-known {the worst half is the one with the larger ratio} -body {
     list [near [dict get $figures reverse_pct] 4.0 0.05] [dict get $figures driven_half_cycles]
 } -result [list 1 $whole_halves]
 
+test well-forward {a 0.2 V dip of the first well reads 0.2 V} -body {
+    set figures [reverse::figures [reverse_run dipped dip 0.2]]
+    list [near [dict get $figures well_forward_v] 0.2 1e-9] \
+         [dict get [reverse::figures [reverse_run undipped]] well_forward_v]
+} -result {1 0.0}
+
 test reverse-worst-positive-half {} -body {
     near [dict get [reverse::figures [reverse_run swapped ratios {0.12 0.06}]] reverse_pct] 4.0 0.05
 } -result 1
 
 test reverse-worst-early {one bad half-cycle early in the window} -body {
-    near [dict get [reverse::figures [reverse_run early single {{40 0} 0.3 {170 1} 0.21}]] reverse_pct] 10.0 0.1
+    near [dict get [reverse::figures [reverse_run early single {{100 0} 0.3 {170 1} 0.21}]] reverse_pct] 10.0 0.1
 } -result 1
 
 test reverse-worst-late {one bad half-cycle late in the window} -body {
-    near [dict get [reverse::figures [reverse_run late single {{40 0} 0.21 {170 1} 0.3}]] reverse_pct] 10.0 0.1
+    near [dict get [reverse::figures [reverse_run late single {{100 0} 0.21 {170 1} 0.3}]] reverse_pct] 10.0 0.1
 } -result 1
 
 test reverse-skipped {a half-cycle with no driven gate is not counted} -body {
     set figures [reverse::figures [reverse_run skipped skip {$n % 10 == 3 && $h == 0}]]
     list [near [dict get $figures reverse_pct] 4.0 0.05] [dict get $figures driven_half_cycles]
-} -result [list 1 [expr {$whole_halves - 16}]]
+} -result [list 1 [expr {$whole_halves - 11}]]
 
 test reverse-too-few {fewer than 8 driven half-cycles fail} -body {
-    reverse::figures [reverse_run few double 1 leak 0.0 skip {!($n >= 40 && $n <= 42 || $n == 43 && $h == 0)}]
+    reverse::figures [reverse_run few double 1 leak 0.0 skip {!($n >= 100 && $n <= 102 || $n == 103 && $h == 0)}]
 } -returnCodes error -result {only 7 driven half-cycles in the window, 8 needed}
 
 test reverse-sign {forward current of the wrong sign fails} -body {
@@ -231,7 +252,7 @@ test post-good {} -body {
     regexp -line {^reverse_pct = (\S+)$} $output -> value
     list $status [regexp -all -line {^\w+ = \S+$} $output] \
          [near $value 4.0 0.05] [regexp -line "^driven_half_cycles = $whole_halves\$" $output]
-} -result {0 2 1 1}
+} -result {0 3 1 1}
 
 test post-missing-file {} -setup {
     file mkdir [file join $folder empty]
@@ -253,7 +274,7 @@ test post-garbled {} -body {
 } -result {1 0 1}
 
 test post-too-few {} -body {
-    reverse_run few_script double 1 leak 0.0 skip {!($n >= 40 && $n <= 42 || $n == 43 && $h == 0)}
+    reverse_run few_script double 1 leak 0.0 skip {!($n >= 100 && $n <= 102 || $n == 103 && $h == 0)}
     lassign [run_post few_script] status output
     list $status [regexp -line {^\w+ = } $output] [string match "*only 7 driven*" $output]
 } -result {1 0 1}
