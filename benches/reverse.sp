@@ -37,7 +37,7 @@ Xtrim    TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 RAIL 0 trimcode code={code}
 * off, and the measure would count that ringing as reverse charge.
 .option xmu=0.45
 
-.tran 1n 14u uic
+.tran 1n 16u uic
 .save v(RAIL) v(AC1P) v(AC2P) i(Vout) v(xdut.g1) v(xdut.g2) v(xdut.w1) v(xdut.w2)
 
 .control

@@ -7,7 +7,7 @@ source [file join [file dirname [info script]] measure.tcl]
 # At 5.0 V the loop fires in bursts, and the rail ripples by about 20 mV
 # around a flat mean. A long window keeps that ripple out of the slope check.
 namespace eval reverse {
-    variable window     8e-6
+    variable window     10e-6
     variable min_pulses 8
     variable min_driven 8
 }
