@@ -8,7 +8,7 @@
 
 .param ilow         = 0.5m
 .param ihigh        = 5m
-.param tstep        = 34u
+.param tstep        = 16u
 .param tedge        = 5n
 .param code         = 16
 .param vstart       = {0.97 * 3.3}
@@ -39,7 +39,7 @@ Xtrim    TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 RAIL 0 trimcode code={code}
 * from one time point to the next and can stall the time step.
 .option xmu=0.45
 
-.tran 1n 46u uic
+.tran 1n 36u uic
 .save v(RAIL) i(Vload) v(xdut.g1) v(xdut.g2)
 
 .control

@@ -33,7 +33,7 @@ Xtrim    TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 RAIL 0 trimcode code={code}
 * from one time point to the next and can stall the time step.
 .option xmu=0.45
 
-.tran 1n 20u uic
+.tran 1n 30u uic
 .save v(RAIL) i(Vdd) v(xdut.g1) v(xdut.g2)
 
 .control

@@ -7,7 +7,7 @@ source [file join [file dirname [info script]] measure.tcl]
 # With no load the rail rises in skip-mode bursts and bleeds between them, so
 # the window spans several bursts to keep that sawtooth out of the slope.
 namespace eval quiescent {
-    variable window     8e-6
+    variable window     16e-6
     variable min_pulses 2
 }
 

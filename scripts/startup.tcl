@@ -5,11 +5,13 @@
 source [file join [file dirname [info script]] measure.tcl]
 
 # The final rail is the mean of the last 2 us. Its slope is checked over the
-# last 6 us, because the ripple of skipped pulses makes a 2 us slope noisy.
+# last 10 us, because the ripple of skipped pulses makes a 2 us slope noisy.
+# At 5.0 V and 0.1 mA a pulse carries about 1 nC, so the loop fires only
+# once in 5 to 10 us, and one pulse in the window shows it regulating.
 namespace eval startup {
     variable final_window   2e-6
-    variable settled_window 6e-6
-    variable min_pulses     3
+    variable settled_window 10e-6
+    variable min_pulses     1
     variable bias           {@m.xdut.xcomp1.xmbd.msky130_fd_pr__nfet_g5v0d10v5[id]}
 }
 

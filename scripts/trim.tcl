@@ -124,6 +124,9 @@ proc trim::main {mode} {
     set figures [list [list residual_pct [dict get $result residual]]]
     if {$mode eq "verify"} {
         lappend figures [list untrimmed_pct [dict get $result untrimmed]]
+        set vout [dict get [trim::simulate extreme_4_5m 4.0 5e-3 [dict get $result code]] vout]
+        trim::note [format "4 V, 5 mA: %.5f V" $vout]
+        lappend figures [list vout_low_full $vout]
     } elseif {$mode eq "extremes"} {
         set code [dict get $result code]
         foreach point $extremes {

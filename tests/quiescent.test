@@ -56,7 +56,7 @@ proc quiescent_run {name args} {
     }
     set path [file join $::folder $name quiescent.txt]
     file mkdir [file dirname $path]
-    write_wave $path [dict keys $columns] [dict values $columns] 10e-6
+    write_wave $path [dict keys $columns] [dict values $columns] 20e-6
     return $path
 }
 
