@@ -8,7 +8,7 @@
 
 .param iload        = 5m
 .param code         = 16
-.param vstart       = {0.97 * 3.3}
+.param vstart       = {0.985 * 3.3}
 .param vpreset      = {preset(vdd, iload)}
 
 * coil and macro
@@ -28,7 +28,7 @@ Iload    LOAD     0        {iload}
 Xref     VREF     0        reference
 Xtrim    TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 RAIL 0 trimcode code={code}
 
-* Start 3 percent low with the loop and its compensation node preset near
+* Start 1.5 percent low with the loop and its compensation node preset near
 * their settled level at tt, because the bridge cannot pull the rail down.
 .ic v(RAIL)={vstart} v(xdut.vctrl)={vpreset} v(xdut.xamp.rcm)={vpreset}
 

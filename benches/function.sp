@@ -5,12 +5,12 @@
 
 .param iload   = 2.5m
 .param code    = 16
-.param vstart  = {0.97 * 3.3}
+.param vstart  = {0.985 * 3.3}
 
 * Loop preset near the settled amplifier output at tt, and a longer run at
 * light load, where an overshoot bleeds off at the quiescent rate only.
 .param vpreset = {preset(vdd, iload)}
-.param tstop   = {iload < 1m ? 16u : 12u}
+.param tstop   = {iload < 1m ? 20u : 16u}
 
 * coil and macro
 Xcoil    AC1 AC2 coil voc={vdd}
@@ -29,7 +29,7 @@ Iload    LOAD 0 {iload}
 Xref     VREF 0 reference
 Xtrim    TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 RAIL 0 trimcode code={code}
 
-* Start 3 percent low with the loop preset, because the bridge cannot pull the
+* Start 1.5 percent low with the loop preset, because the bridge cannot pull the
 * rail down from above its set point.
 .ic v(RAIL)={vstart} v(xdut.vctrl)={vpreset} v(xdut.xamp.rcm)={vpreset}
 

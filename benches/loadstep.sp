@@ -11,7 +11,7 @@
 .param tstep        = 16u
 .param tedge        = 5n
 .param code         = 16
-.param vstart       = {0.97 * 3.3}
+.param vstart       = {0.985 * 3.3}
 .param vpreset      = {preset(vdd, ilow)}
 
 * coil and macro
@@ -31,7 +31,7 @@ Iload    LOAD     0        PWL(0 {ilow} {tstep} {ilow} {tstep + tedge} {ihigh})
 Xref     VREF     0        reference
 Xtrim    TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 RAIL 0 trimcode code={code}
 
-* Start 3 percent low with the loop and its compensation node preset near
+* Start 1.5 percent low with the loop and its compensation node preset near
 * their settled level at tt, because the bridge cannot pull the rail down.
 .ic v(RAIL)={vstart} v(xdut.vctrl)={vpreset} v(xdut.xamp.rcm)={vpreset}
 

@@ -10,7 +10,7 @@
 .param swing        = 0.3
 .param fam          = 100k
 .param code         = 16
-.param vstart       = {0.97 * 3.3}
+.param vstart       = {0.985 * 3.3}
 .param vpreset      = {preset(4.3, iload)}
 
 * coil swinging by 0.3 V either side of vdd, and the macro
@@ -30,7 +30,7 @@ Iload    LOAD     0        {iload}
 Xref     VREF     0        reference
 Xtrim    TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 RAIL 0 trimcode code={code}
 
-* Start 3 percent low with the loop and its compensation node preset near
+* Start 1.5 percent low with the loop and its compensation node preset near
 * their settled level at tt, because the bridge cannot pull the rail down.
 .ic v(RAIL)={vstart} v(xdut.vctrl)={vpreset} v(xdut.xamp.rcm)={vpreset}
 

@@ -4,9 +4,11 @@
 
 source [file join [file dirname [info script]] measure.tcl]
 
+# At 5.0 V and 0.1 mA a pulse carries about 1 nC and the loop fires only
+# every 3 to 5 us, so two pulses in the window show it regulating.
 namespace eval function {
-    variable window     6e-6
-    variable min_pulses 3
+    variable window     8e-6
+    variable min_pulses 2
 }
 
 # Mean rail over the last whole RF periods of a settled run.

@@ -44,7 +44,7 @@ test known-level-low {a lower rail reads lower, not a fixed value} -body {
 } -result 1
 
 test slow-drift {a drift under 0.2 mV/us still passes} -body {
-    near [dict get [function::figures [rail_case slow 3.3 100.0]] vout] [expr {3.3 + 100.0 * 11e-6}] 1e-4
+    near [dict get [function::figures [rail_case slow 3.3 100.0]] vout] [expr {3.3 + 100.0 * 10e-6}] 1e-4
 } -result 1
 
 test rising-rail {a rail still rising at 0.3 mV/us is refused} -body {

@@ -135,9 +135,9 @@ proc run_post {name} {
     return [list $status $output]
 }
 
-# The 8 us window of a 14 us run holds the half-cycles from 81.4 to 189.8
+# The 10 us window of a 14 us run holds the half-cycles from 54.2 to 189.8
 # periods.
-set whole_halves 217
+set whole_halves 271
 
 # ==============================================================================
 # Shared measures
@@ -217,7 +217,7 @@ test reverse-worst-late {one bad half-cycle late in the window} -body {
 test reverse-skipped {a half-cycle with no driven gate is not counted} -body {
     set figures [reverse::figures [reverse_run skipped skip {$n % 10 == 3 && $h == 0}]]
     list [near [dict get $figures reverse_pct] 4.0 0.05] [dict get $figures driven_half_cycles]
-} -result [list 1 [expr {$whole_halves - 11}]]
+} -result [list 1 [expr {$whole_halves - 13}]]
 
 test reverse-too-few {fewer than 8 driven half-cycles fail} -body {
     reverse::figures [reverse_run few double 1 leak 0.0 skip {!($n >= 100 && $n <= 102 || $n == 103 && $h == 0)}]
