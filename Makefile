@@ -67,7 +67,7 @@ headroom: netlists
 # Block benches at the crossings of the specification's ranges, outside CI.
 # A new block bench goes into the configuration and into this list.
 CROSSINGS        := crossings/rectreg_crossings.toml
-CROSSING_BENCHES ?= comparator amplifier ladder biasstart
+CROSSING_BENCHES ?= comparator amplifier ladder biasstart bridge conduction
 crossings: netlists
 	signoff sim $(CROSSINGS) $(CROSSING_BENCHES) -j 2
 

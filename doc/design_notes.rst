@@ -5,8 +5,10 @@ kavi-rectreg design notes
 1 Design failures
 ==============================================================================
 
-Each note gives a failure met while building the first cut, its cause and the
-fix. Figures come from schematic simulations at tt unless a corner is named.
+Each note gives a failure met while building, its cause and the fix. Notes
+1.1 to 1.11 belong to the first cut and notes from 1.12 on to the rebuilt
+comparator, the skip regime and the drawn leaves. Figures come from schematic
+simulations at tt unless a corner or an extracted layout is named.
 
 1.1 Comparator disarmed without a pulse
 ------------------------------------------------------------------------------
@@ -155,6 +157,138 @@ and READY rises at 2.11 to 2.13 V over the corners. The start-up rows pass,
 but with almost no margin instead of the 0.3 V that the start-up budget
 assumes. A READY threshold in the upper part of its 1.9 to 2.3 V window, or a
 soft READY edge, would hang the start about 15 mV below the threshold.
+
+1.12 Turn-off sense slowed by its own drain
+------------------------------------------------------------------------------
+
+The first rebuilt comparator sensed the turn-off offset through an NMOS
+cascode into a VDD-domain inverter. At 12 mA/ns in the pass device the drain
+voltage falls only 0.075 V/ns, and the sense device's drain had to fall
+1.4 V from VIN before the cascode let the sense node move, so the path read
+2.2 to 3.1 ns over the corners (comparator bench). The cascode was removed and
+the sense node ZB now drives a detector in the W domain that trips a PMOS
+threshold below W, and a 100 uA sense current is switched in only while the
+device conducts. Section 2.1 gives the attempts on the delay row.
+
+1.13 Pulse fired at the coil peak left on into reverse
+------------------------------------------------------------------------------
+
+With the conduction bench at 2.6 V on VCTRL, a pulse fired at the coil peak
+saw 0.17 V of drain voltage at turn-on, which fell below the offset before
+the 2 ns blanking ended. Turn-off was never armed and the device stayed on
+until VIN fell to the re-arm level, with up to 108 mA flowing back, so the
+step read -50 pC per half-cycle. A latch now notes the drain above the offset
+at any time after turn-on, the blanking only delays its effect, and a timeout
+about 5 ns after blanking arms turn-off in any case. Every step of the
+conduction bench now rises toward most conduction at the four corners.
+
+1.14 Offset raised for 20 ns after each turn-on
+------------------------------------------------------------------------------
+
+At ff_cold the turn-off sense never reported the drain above the offset
+while 0.16 V stood across the pass device, and the timeout then cut the
+pulse. The 100 uA sense mirror with L = 2 um changed its channel charge when
+switched in and kicked the shared IBIAS gate, which pulled the reference node
+NG2 down by 0.13 V, and MB's own gate charge lifted NGB. The sense mirror is
+now L = 1 um, IBIAS carries 1 pF and NG2 1 pF to their rails, and NGB 2 pF.
+
+1.15 Well pulled under VIN at turn-on and under the rail at turn-off
+------------------------------------------------------------------------------
+
+The first whole-macro runs put the pass device's well 0.45 V under its coil
+terminal as the gate fell at turn-on, and 0.6 V under the rail after a late
+turn-off at 5.0 V (efficiency and reverse benches). The gate couples the
+well, and between the two cross-coupled well switches' thresholds nothing
+holds it. A third level shifter now ties the well to VIN through MFE as soon
+as ON rises, MNF is slower (12 um), and MWX holds the well at the rail from
+turn-off to re-arm. The well_forward rows read 0.16 to 0.28 V.
+
+1.16 Empty rail charged at 1 mA
+------------------------------------------------------------------------------
+
+From an empty rail the rail rose at only 10 mV/us. With VDD near 0 V no
+driver is powered, and each pass gate floated up with its coil terminal, so
+the pass devices barely conducted, while the level shifters' outputs drifted
+low and turned the hold pull-up and the well holder on. A node powered from
+the well (XS) now pulls the gate low while VIN is a threshold above VDD and
+READY is low, and a weak PMOS from W holds each level shifter's output at W
+while VDD is too low for its pull-downs. The start-up bench now reaches READY
+after 5 us and the rail in 13 us at 4.0 V and 1 mA.
+
+1.17 Least-conduction clamp above the 4.0 V coil peak
+------------------------------------------------------------------------------
+
+At ff_cold and 4.0 V the least-conduction threshold (+0.56 V) lay above what
+the loaded coil reached over the rail, so no pulse fired at the clamp and the
+start-up rail wandered while the amplifier left it. RGA was shortened to
+move the clamp down to +0.47 to +0.52 V.
+
+1.18 Quiescent current at 223 uA
+------------------------------------------------------------------------------
+
+With 8 uA of offset current and a 10 uA reference branch in each turn-off
+sense, and the threshold transconductor at 5 uA, each comparator drew about
+57 uA, and the quiescent bench read 223 uA at 4.0 V. The turn-off reference
+now runs at 5 uA with 4 uA of offset current through 25 kohm, the
+transconductor and RGA were raised by half, and each comparator draws about
+46 uA. The quiescent row reads 171 uA at 4.0 V and 127 uA at 5.0 V. The
+longer RGB slowed the turn-off path by about 0.4 ns (section 2.1).
+
+1.19 Settled runs refused by slow tails
+------------------------------------------------------------------------------
+
+Starting 3 percent low, runs at ss_hot with 4.0 V and 5 mA spent 7 us at the
+most-conduction clamp before reaching the rail, and several skip-mode runs
+read their ripple as a slope over a 6 us window. The runs now start
+1.5 percent low, which is still below every settled rail, the loop preset
+follows one function of amplitude and load in the fixture, and the function
+and reverse measures judge 8 and 10 us windows.
+
+1.20 Bridge path over its limit once drawn
+------------------------------------------------------------------------------
+
+With 60 and 30 fingers the drawn bridge read 14.02 ohm at ss_hot against
+13 ohm (bridge_path, extracted with wiring resistance), where the schematic
+read 12.82 ohm. Straps, vias and diffusion contacts add about 0.6 ohm on each
+side. MP1 and MP2 now have 66 fingers and MN1 and MN2 36, since the coil
+drives the low-side gates, and the row reads 12.31 ohm. The pass-gate charge
+rises to about 5.8 pC.
+
+1.21 Magic's device merge
+------------------------------------------------------------------------------
+
+ext2spice merge aggressive writes the first finger's width with M set to the
+finger count and keeps only that finger's junction area (383 um2 on MP1's
+AC1 side against 197 um2 drawn). The bridge's merged extraction therefore
+sums widths, areas and perimeters itself, so the whole-macro runs see eight
+bridge devices instead of 220 fingers, at 105 s instead of 227 s on the
+function bench.
+
+1.22 Skip decision on a rail-to-rail node
+------------------------------------------------------------------------------
+
+The first skip branch let its node ZS swing between the rails behind wide
+cascodes and mirrors, and a 10 mV step across the skip level took 75 to
+187 ns. The devices on ZS are now small and a follower holds ZS near 1.8 V,
+so the same step takes 35 to 52 ns on the schematic. Main and skip cascodes
+are the same long device (W 1.5, L 9), because with L 0.5 drain-induced
+barrier lowering let the skip cascode take 90 percent of the fold current.
+
+1.23 Skip decision slowed by the drawn wiring
+------------------------------------------------------------------------------
+
+The drawn amplifier put 5.6 fF on ZS and 5.9 fF on the trip node, and the
+skip delay rose to 70 to 102 ns (amplifier bench, extracted) against 75 ns.
+The skip stage was then rebuilt for more current (section 2.6).
+
+1.24 Bias current with low passives
+------------------------------------------------------------------------------
+
+With typical transistors and the resistors and MIM capacitors low (27 C) the
+bias drew 16.53 uA against its 15 uA typical budget (biasstart at the
+crossings). R1 sets the beta-multiplier current, so IBIAS rises by a third.
+A lower nominal current would leave bias_low_rail at ss_cold (1.11 uA against
+1.0 uA) without margin, so the case is listed and not mended.
 
 2 Unmet limits and their attempts
 ==============================================================================

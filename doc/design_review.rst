@@ -214,3 +214,154 @@ The following table lists the faults found in simulation of the first cut.
      - Not fixed in the first cut. A faster turn-off path, or a turn-off
        offset scaled to the slope, is needed (comparator delay row).
      - ``reverse`` and ``comparator``.
+
+5 Review of the first cut
+==============================================================================
+
+The whole sign-off of the first cut was run on a clean clone and its
+waveforms were read on the schematic netlists. The following table lists
+the cases found and how the rebuilt circuit answers them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - At 5.0 V, tt and 5 mA the gate starts to rise 2 ns after the current
+       zero and is off 4.5 ns after it, with seven stages from the sense
+       node to the gate and a series PMOS in the pull-up.
+     - Reverse charge 31 percent, every corner failing.
+     - Turn-off edge from the sense node ZB through a W-domain detector and
+       a two-device stack to MPF, a pull-up from the rail with no series
+       device. The latches only hold the off state.
+     - ``reverse`` and ``reverse_charge_mismatch`` (met), ``comparator``
+       delay row (pending, section 2.1 of the design notes).
+   * - C2
+     - At no load and 4.0 V the threshold winds to +1.8 V, above the coil
+       peak, so no pulse fires for 37 us and the rail limit-cycles by 50 mV.
+     - Quiescent and every light-load row unsettled.
+     - Least-conduction clamp at +0.47 to +0.52 V, SKIP from the amplifier's
+       own input pair sampled once per arming, feed-forward capacitor on the
+       ladder.
+     - ``quiescent`` over a 16 us settled window, ``function`` and ``trim``
+       at 0.1 mA, ``loop_ripple``.
+   * - C3
+     - Four of five leaf schematics hold no wire, and three were written by
+       generators from device tables.
+     - No designer can read the leaves, and the project held a schematic
+       writer.
+     - Every leaf drawn by hand in signal-flow order. The generators and
+       their make target are removed.
+     - Reading the leaves.
+   * - C4
+     - The passive rail at 4.0 V and 1 mA tops out at 2.10 V while READY
+       rises at 2.11 to 2.13 V.
+     - Start-up hangs with a READY at its high end.
+     - Pass gates held a threshold below VDD while READY is low, and pulled
+       low while VIN is a threshold above VDD.
+     - ``bridge`` bench row (at least 2.5 V) at every corner, ``startup``.
+   * - C5
+     - Every run needs rshunt=1e12 and reltol=2e-3.
+     - Hides floating nodes and loosens every figure.
+     - Every comparator node has a driver in every state: latches with
+       keepers, level shifters with weak pull-ups for an unpowered VDD.
+     - Design notes, section 3.
+   * - C6
+     - The README's test command runs only the tcltest suite.
+     - A newcomer's test command does not sign off.
+     - The README's test command is ``bash .ci/run``.
+     - Reading .ci/run and the README.
+
+6 Review of the revised plan
+==============================================================================
+
+The following table lists the findings on the revised plan and where the
+built design answers them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R10
+     - A skip comparator answering in 100 ns lets three 1 nC pulses through
+       per decision at 5.0 V.
+     - loop_ripple and the 5.0 V start-up overshoot.
+     - SKIP sampled once at each arming, feed-forward capacitor across the
+       upper leg of the ladder.
+     - ``trim`` ripple at the 5.0 V extremes, ``startup_overshoot_5v``.
+   * - R11
+     - A level-sensed turn-off opens the device 2 ns after a turn-on close
+       to VIN = VOUT, cutting each half-cycle to about 78 pC.
+     - Loop collapse at 4.0 V and 5 mA.
+     - Turn-off armed once the drain has been above the offset, with the
+       blanking as a floor and a timeout as a backstop.
+     - ``conduction_rise`` at every corner.
+   * - R12
+     - Two separate comparators can place the skip level below the set
+       point or 8 mV above it.
+     - vout_trimmed on mismatch.
+     - SKIP from an unbalanced second branch of the amplifier's input pair.
+     - ``trim_mc_low_full`` on eight samples, ``skip_offset``.
+   * - R13
+     - The diode-connected passive start reaches only 2.10 V.
+     - The bridge row and the start-up.
+     - Gate held a threshold below VDD while READY is low.
+     - ``bridge_passive_rail`` at every corner.
+   * - R14
+     - SKIP may default high between READY and 2.7 V and hold both
+       comparators off.
+     - Start-up cycles.
+     - SKIP asserts only while its branch carries current.
+     - ``skip_low_supply``, ``skip_no_bias``, ``startup`` rows.
+
+7 Findings while rebuilding
+==============================================================================
+
+The following table lists faults found in simulation while the comparator
+was rebuilt. Each is also a note in the design notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B5
+     - A pulse fired at the coil peak has its drain voltage fall under the
+       offset within the blanking, so turn-off is never armed and up to
+       108 mA flows back.
+     - Negative charge per half-cycle near least conduction.
+     - Drain-seen latch effective after blanking, and a timeout.
+     - ``conduction_rise``.
+   * - B6
+     - Switching in the 100 uA sense mirror kicks the shared bias gate and
+       raises the turn-off offset for 20 ns.
+     - A pulse cut at the timeout at ff_cold.
+     - Short sense mirror, 1 pF on IBIAS and NG2, 2 pF on NGB.
+     - ``comparator`` offset at every corner, ``efficiency``.
+   * - B7
+     - The gate edges pull the well 0.45 V under VIN and 0.6 V under the
+       rail.
+     - Substrate injection in every pulse.
+     - Well feed from VIN at ON, holder from the rail after turn-off.
+     - ``well_forward`` and ``well_forward_5v``.
+   * - B8
+     - With VDD near 0 V the pass gates float with the coil and the empty
+       rail charges at 1 mA.
+     - No start-up.
+     - Gate pulled low from the well while VIN is well above VDD, level
+       shifter outputs held at W.
+     - ``startup`` at every corner.
