@@ -30,8 +30,8 @@ build/netlist/%.spice: xschem/%.sch
 	  -o $(@D) -N $(@F) $< > $@.log 2>&1
 	@grep -q '^\.subckt $*' $@ || { cat $@.log; rm -f $@; exit 1; }
 
-# Bridge layout, with the kit's device cells beside it
-layout: build/layout/rectreg_bridge.mag
+# Drawn leaves, each with the kit's device cells beside it
+layout: build/layout/rectreg_bridge.mag build/amplifier/rectreg_amplifier.mag
 
 build/layout/rectreg_bridge.mag: layout/rectreg_bridge.tcl
 	@mkdir -p $(@D)
@@ -39,6 +39,15 @@ build/layout/rectreg_bridge.mag: layout/rectreg_bridge.tcl
 	cd $(@D) && echo 'source $(CURDIR)/$<; bridge::build rectreg_bridge' \
 	  | magic -dnull -noconsole -rcfile $(MAGICRC) > rectreg_bridge.log 2>&1 \
 	  || { cat rectreg_bridge.log; exit 1; }
+
+# Amplifier layout, in a folder of its own because the bridge rule clears
+# build/layout
+build/amplifier/rectreg_amplifier.mag: layout/rectreg_amplifier.tcl
+	rm -rf $(@D)
+	mkdir -p $(@D)
+	cd $(@D) && echo 'source $(CURDIR)/$<; amplifier::build rectreg_amplifier' \
+	  | magic -dnull -noconsole -rcfile $(MAGICRC) > rectreg_amplifier.log 2>&1 \
+	  || { cat rectreg_amplifier.log; exit 1; }
 
 # Bridge extraction, capacitance only, one device per schematic device.
 # Magic runs on copies of the cells so that its .ext files stay out of

@@ -1,5 +1,5 @@
 # ==============================================================================
-# layout.test  Tests of the bridge layout script
+# layout.test  Tests of the bridge and amplifier layout scripts
 # ==============================================================================
 
 package require tcltest
@@ -9,9 +9,11 @@ set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 set script [file join $root layout rectreg_bridge.tcl]
 set extract_script [file join $root layout rectreg_extract.tcl]
+set amplifier_script [file join $root layout rectreg_amplifier.tcl]
 set cases [file join $here cases layout]
 source $script
 source $extract_script
+source $amplifier_script
 
 # ------------------------------------------------------------------------------
 # Magic in batch
@@ -19,14 +21,15 @@ source $extract_script
 # Runs Tcl lines in Magic, in a folder of their own, and returns a dict of the
 # values that they print as "RESULT name value".
 proc magic_results {lines} {
-    global env script extract_script
+    global env script extract_script amplifier_script
     set pdk_root [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
     set rcfile [file join $pdk_root sky130A libs.tech magic sky130A.magicrc]
     set folder [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] \
         layout_test_[pid]]
     file delete -force $folder
     file mkdir $folder
-    set input [join [list "source $script" "source $extract_script" {*}$lines \
+    set input [join [list "source $script" "source $extract_script" \
+        "source $amplifier_script" {*}$lines \
         "quit -noprompt"] "\n"]
     try {
         set output [exec -ignorestderr sh -c "cd '$folder' && magic -dnull -noconsole -rcfile '$rcfile' 2>&1" \
@@ -204,5 +207,119 @@ test bad-zero-fingers {a zero finger count is refused} -body {
 test bad-length {a finger width that is not a length is refused} -body {
     bridge::device P9 nfet 30 20um 0 0
 } -returnCodes error -result {'20um' is not a length in um}
+
+# ==============================================================================
+# Amplifier
+# ==============================================================================
+# One Magic run draws the whole amplifier.
+set amplifier [magic_results {
+    {amplifier::draw rectreg_amplifier}
+    {select top cell}
+    {units microns}
+    {puts "RESULT cell [box values]"}
+    {set ports {}}
+    {for {set i [port first]} {$i <= [port last]} {incr i} {lappend ports [port $i name]}}
+    {puts "RESULT ports $ports"}
+    {puts "RESULT pair [amplifier::bbox PAIR]"}
+    {puts "RESULT mirror [amplifier::bbox MP1] [amplifier::bbox MP2]"}
+}]
+
+proc pair_gates {} {
+    foreach {name kind w l nets body} $amplifier::devices {
+        if {$name eq "PAIR"} {
+            set nf [amplifier::fingers $nets]
+            set gates [dict create]
+            for {set k 0} {$k < $nf} {incr k} {
+                dict lappend gates [lindex $nets [expr {2 * $k + 1}]] \
+                    [format %.3f [amplifier::gate_x $l $nf $k]]
+            }
+            return $gates
+        }
+    }
+    error "no PAIR in the device table"
+}
+
+# ------------------------------------------------------------------------------
+# Input row
+# ------------------------------------------------------------------------------
+# Eight 1 um fingers at 1.29 um, the dummies at both ends. INP holds the
+# second and third units from the ends and INN the middle two, so both
+# centroids lie on the row's centre.
+test amplifier-pair-pitch {input fingers lie 1.29 um apart} -body {
+    format "%.3f %.3f" [amplifier::gate_x 1 8 0] \
+        [expr {[amplifier::gate_x 1 8 1] - [amplifier::gate_x 1 8 0]}]
+} -result {-4.515 1.290}
+
+test amplifier-pair-order {the input row runs dummy, MS0, MIP0, MIN0, MIN1, MIP1, MS1, dummy} -body {
+    pair_gates
+} -result {TAIL {-4.515 4.515} SENSE {-3.225 3.225} INP {-1.935 1.935} INN {-0.645 0.645}}
+
+test amplifier-pair-centroid {INP and INN units share one centroid} -body {
+    set gates [pair_gates]
+    set centre {}
+    foreach net {INP INN} {
+        set xs [dict get $gates $net]
+        lappend centre [format %.3f [expr {([lindex $xs 0] + [lindex $xs 1]) / 2.0}]]
+    }
+    set centre
+} -result {0.000 0.000}
+
+# The row is 8 fingers wide plus 1.75 um of contacts, guard ring and well on
+# each side, and 20 um plus 2.62 um tall with its gates contacted on one side.
+test amplifier-pair-size {the input row is one well of 12.61 um by 22.62 um} -body {
+    lassign [dict get $amplifier pair] x1 y1 x2 y2
+    near_list [list [expr {$x2 - $x1}] [expr {$y2 - $y1}]] {12.61 22.62}
+} -result 1
+
+test amplifier-mirror {MP1 and MP2 abut at one height in one well} -body {
+    lassign [dict get $amplifier mirror] a1 b1 a2 b2 c1 d1 c2 d2
+    near_list [list [expr {$c1 - $a2}] [expr {$d1 - $b1}] [expr {$d2 - $b2}]] {0 0 0}
+} -result 1
+
+test amplifier-ports {every port is labelled, in the subcircuit's order} -body {
+    dict get $amplifier ports
+} -result {INP INN OUT SKIP VDD VSS IBIAS}
+
+test amplifier-outline {the cell starts at the bottom row and holds every trunk} -body {
+    lassign [dict get $amplifier cell] x1 y1 x2 y2
+    list [near_list [list $y1] {0}] [expr {$x1 < 0 && $x2 > 0}]
+} -result {1 1}
+
+# ------------------------------------------------------------------------------
+# Resistor segments
+# ------------------------------------------------------------------------------
+# Magic reports a snake of n segments of length s as n s - 4.03 + 0.13 (n - 2).
+test amplifier-segments-short {a short resistor is one pair of segments} -body {
+    amplifier::segments 27.32
+} -result {2 15.675}
+
+test amplifier-segments-long {Rb gives ten segments that add up to 400 um} -body {
+    lassign [amplifier::segments 400] count length
+    list $count [format %.3f [expr {$count * $length - 4.03 + 0.13 * ($count - 2)}]]
+} -result {10 400.000}
+
+# ------------------------------------------------------------------------------
+# Spacing
+# ------------------------------------------------------------------------------
+test amplifier-gap-well {wells of two nets keep the high-voltage spacing} -body {
+    list [amplifier::gap {pfet VDD} {pfet TAIL}] [amplifier::gap {pfet VDD} {pfet VDD}] \
+        [amplifier::gap {nfet VSS} {res VSS}] [amplifier::gap {nfet VSS} {pfet VDD}] \
+        [amplifier::gap {res VSS} {cap {}}]
+} -result {2.0 0.0 0.0 2.0 1.5}
+
+# ------------------------------------------------------------------------------
+# Refused arguments
+# ------------------------------------------------------------------------------
+test amplifier-bad-fingers {a net list that does not alternate is refused} -body {
+    amplifier::fingers {TAIL INP F1 INN}
+} -returnCodes error -result {nets 'TAIL INP F1 INN' do not alternate edge, gate, edge}
+
+test amplifier-bad-length {a resistor length that is not a number is refused} -body {
+    amplifier::segments 400um
+} -returnCodes error -result {resistor length '400um' is not a positive length in um}
+
+test amplifier-bad-kind {an unknown device kind is refused} -body {
+    amplifier::generate X1 qfet 1 1 {A B C}
+} -returnCodes error -result {unknown device kind 'qfet'}
 
 cleanupTests
