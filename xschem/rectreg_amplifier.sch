@@ -135,11 +135,8 @@ C {devices/lab_pin.sym} 700 300 0 1 {name=l5 sig_type=std_logic lab=DIV13}
 C {devices/lab_pin.sym} 700 580 0 1 {name=l6 sig_type=std_logic lab=DIV9}
 C {devices/lab_pin.sym} 700 1000 0 1 {name=l7 sig_type=std_logic lab=TAPL}
 N 660 650 720 650 {lab=SENSE}
-N 720 420 720 690 {lab=SENSE}
+N 720 420 720 650 {lab=SENSE}
 N 720 420 840 420 {lab=SENSE}
-C {devices/capa.sym} 720 720 0 0 {name=CW5 value=5f
-comment="wire estimate"}
-N 720 750 720 1300 {lab=VSS}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 760 330 0 0 {name=MS0 L=1 W=20 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 comment="same as an input unit, so the supply threshold is a ratio"}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 860 330 0 0 {name=MS1 L=1 W=20 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
@@ -206,10 +203,6 @@ N 1180 360 1180 560 {lab=F2}
 N 1280 360 1280 560 {lab=F2}
 N 780 520 1500 520 {lab=F1}
 N 1180 560 1780 560 {lab=F2}
-C {devices/capa.sym} 1420 290 0 0 {name=CW4 value=5f
-comment="wire estimate"}
-N 1420 230 1420 260 {lab=TAIL}
-N 1420 320 1420 1300 {lab=VSS}
 T {Folded cascode and output} 1460 -160 0 0 0.5 0.5 {}
 L 4 1460 -120 2000 -120 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1560 150 0 0 {name=MP1 L=6 W=3 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
@@ -287,14 +280,6 @@ N 1660 1150 1660 1300 {lab=VSS}
 N 1780 1150 1780 1300 {lab=VSS}
 N 1860 1150 1860 1300 {lab=VSS}
 N 1940 1150 1940 1300 {lab=VSS}
-C {devices/capa.sym} 1440 890 0 0 {name=CW2 value=5f
-comment="wire estimate"}
-N 1440 860 1500 860 {lab=F1}
-N 1440 920 1440 1300 {lab=VSS}
-C {devices/capa.sym} 1720 890 0 0 {name=CW3 value=5f
-comment="wire estimate"}
-N 1720 860 1780 860 {lab=F2}
-N 1720 920 1720 1300 {lab=VSS}
 N 1860 600 3300 600 {lab=OUT}
 T {Compensation} 2040 -160 0 0 0.5 0.5 {}
 L 4 2040 -120 2220 -120 {}
@@ -309,10 +294,6 @@ N 2100 730 2100 870 {lab=RCM}
 N 2100 800 2140 800 {lab=RCM}
 C {devices/lab_pin.sym} 2140 800 0 1 {name=l16 sig_type=std_logic lab=RCM}
 N 2100 930 2100 1300 {lab=VSS}
-C {devices/capa.sym} 2180 670 0 0 {name=CW1 value=10f
-comment="wire estimate"}
-N 2180 600 2180 640 {lab=OUT}
-N 2180 700 2180 1300 {lab=VSS}
 T {Low clamp} 2260 -160 0 0 0.5 0.5 {}
 L 4 2260 -120 2760 -120 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2300 150 0 0 {name=MTL L=2 W=8 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
@@ -335,10 +316,6 @@ N 2600 330 2600 0 {lab=VDD}
 N 2280 330 2280 600 {lab=OUT}
 N 2540 330 2500 330 {lab=TAPL}
 C {devices/lab_pin.sym} 2500 330 0 0 {name=l18 sig_type=std_logic lab=TAPL}
-C {devices/capa.sym} 2500 390 0 0 {name=CW6 value=5f
-comment="wire estimate"}
-N 2500 330 2500 360 {lab=TAPL}
-N 2500 420 2500 1300 {lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2300 800 0 0 {name=MLN L=2 W=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 comment="matches MLM"}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2560 800 0 0 {name=MLM L=2 W=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
@@ -352,10 +329,6 @@ N 2280 880 2540 880 {lab=YL}
 N 2320 800 2320 1300 {lab=VSS}
 N 2580 800 2580 1300 {lab=VSS}
 N 2320 700 2680 700 {lab=XL}
-C {devices/capa.sym} 2440 760 0 0 {name=CW8 value=5f
-comment="wire estimate"}
-N 2440 700 2440 730 {lab=XL}
-N 2440 790 2440 1300 {lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2640 760 0 0 {name=CXL W=7 L=7 MF=1 model=cap_mim_m3_1 spiceprefix=X
 comment="100 fF, 70 degrees of margin in the clamp loop"}
 N 2640 700 2640 730 {lab=XL}
@@ -386,10 +359,6 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 3180 330 0 0 {name=CXH W=7 L=7 MF=1 model=cap_
 comment="100 fF, 60 degrees of margin in the clamp loop"}
 N 3180 300 3180 0 {lab=VDD}
 N 3180 360 3180 400 {lab=XH}
-C {devices/capa.sym} 3000 460 0 0 {name=CW9 value=5f
-comment="wire estimate"}
-N 3000 400 3000 430 {lab=XH}
-N 3000 490 3000 1300 {lab=VSS}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3240 680 0 0 {name=MFH L=1 W=8 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 comment="follower sized for the output current limit"}
 N 3220 680 3220 400 {lab=XH}
@@ -402,10 +371,6 @@ comment="matches MHA"}
 N 2820 960 2820 600 {lab=OUT}
 N 3080 960 3040 960 {lab=TAPH}
 C {devices/lab_pin.sym} 3040 960 0 0 {name=l19 sig_type=std_logic lab=TAPH}
-C {devices/capa.sym} 3040 1020 0 0 {name=CW7 value=5f
-comment="wire estimate"}
-N 3040 960 3040 990 {lab=TAPH}
-N 3040 1050 3040 1300 {lab=VSS}
 N 2860 990 2860 1060 {lab=TH}
 N 3120 990 3120 1060 {lab=TH}
 N 2860 960 2880 960 {lab=VSS}
@@ -442,10 +407,6 @@ N 3680 150 3680 90 {lab=PB}
 C {devices/lab_pin.sym} 3680 90 0 0 {name=l21 sig_type=std_logic lab=PB}
 N 3720 180 3720 300 {lab=ZS}
 N 3720 300 3600 300 {lab=ZS}
-C {devices/capa.sym} 3380 530 0 0 {name=CW11 value=3f
-comment="wire estimate"}
-N 3380 500 3440 500 {lab=DS}
-N 3380 560 3380 1300 {lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3420 800 0 0 {name=MNS2 L=9 W=1.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 comment="matches MNC2, takes half the F2 fold current"}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3580 800 0 0 {name=MNS1 L=9 W=1.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
@@ -461,10 +422,6 @@ N 3600 830 3600 880 {lab=F1}
 C {devices/lab_pin.sym} 3440 880 0 0 {name=l24 sig_type=std_logic lab=F2}
 C {devices/lab_pin.sym} 3600 880 0 0 {name=l25 sig_type=std_logic lab=F1}
 N 3600 500 3880 500 {lab=ZS}
-C {devices/capa.sym} 3660 560 0 0 {name=CW10 value=3f
-comment="wire estimate"}
-N 3660 500 3660 530 {lab=ZS}
-N 3660 590 3660 1300 {lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3780 400 0 0 {name=MNCL L=0.5 W=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 comment="small follower, keeps ZS near 1.8 V so it returns to the trip level quickly"}
 N 3800 370 3800 0 {lab=VDD}
