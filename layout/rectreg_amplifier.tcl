@@ -269,13 +269,19 @@ proc amplifier::place {name left top} {
     bbox $name
 }
 
-# Space between neighbours: wells of one net and substrate devices abut,
-# other wells keep the high-voltage well spacing
+# Space between neighbours: wells of one net and transistors in the
+# substrate abut, other wells keep the high-voltage well spacing. Resistors
+# stand 0.2 um apart, because where abutting snakes of unequal length end,
+# Magic fills the gap between their implant marks with a notch that breaks
+# the 0.84 um implant spacing.
 proc amplifier::gap {first second} {
     lassign $first kind1 body1
     lassign $second kind2 body2
     if {"cap" in [list $kind1 $kind2]} {
         return 1.5
+    }
+    if {"res" in [list $kind1 $kind2]} {
+        return 0.2
     }
     if {$kind1 ne "pfet" && $kind2 ne "pfet"} {
         return 0.0

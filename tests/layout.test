@@ -303,9 +303,9 @@ test amplifier-segments-long {Rb gives ten segments that add up to 400 um} -body
 # ------------------------------------------------------------------------------
 test amplifier-gap-well {wells of two nets keep the high-voltage spacing} -body {
     list [amplifier::gap {pfet VDD} {pfet TAIL}] [amplifier::gap {pfet VDD} {pfet VDD}] \
-        [amplifier::gap {nfet VSS} {res VSS}] [amplifier::gap {nfet VSS} {pfet VDD}] \
+        [amplifier::gap {res VSS} {res VSS}] [amplifier::gap {nfet VSS} {pfet VDD}] \
         [amplifier::gap {res VSS} {cap {}}]
-} -result {2.0 0.0 0.0 2.0 1.5}
+} -result {2.0 0.0 0.2 2.0 1.5}
 
 # ------------------------------------------------------------------------------
 # Refused arguments
