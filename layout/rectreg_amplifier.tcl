@@ -16,7 +16,9 @@ namespace eval amplifier {
     # A MOS device lists the nets of its finger edges and gates from left to
     # right (source, gate, drain for one finger) and its body. A resistor
     # lists its two ends and its total length, a capacitor its top and bottom
-    # plates. Lower-case nets are the schematic's unnamed ones.
+    # plates. Lower-case nets are the schematic's unnamed ones. PAIR is the
+    # input row in one well: dummy, MS0, MIP0, MIN0, MIN1, MIP1, MS1, dummy,
+    # with every terminal of the dummies on TAIL.
     #  name  kind  w     l       nets                       body
     variable devices {
         MB0   nfet  4     2       {VSS NB NB}                VSS
@@ -242,10 +244,12 @@ proc amplifier::generate {name kind w l nets} {
     box values 0 [expr {-1000 - 60 * $staged}]um 0 [expr {-1000 - 60 * $staged}]um
     switch $kind {
         nfet - pfet {
+            # Gates are contacted at the top only, the side of the channel
             magic::gencell $cell $name w $w l $l nf [fingers $nets] m 1 \
                 botc 0 guard 1 viagl 100 viagr 0 viagt 0 viagb 0
         }
         res {
+            # Turned upside down so that both ends face the channel
             lassign [segments $l] count length
             magic::gencell $cell $name w $w l [quantize $length] m 1 \
                 nx $count snake 1 guard 1 viagl 100 viagr 0 viagt 0 viagb 0
