@@ -119,15 +119,23 @@ tran 5n 30u
 wrdata amplifier_tran.txt v(inp_step) v(out_step) i(Vstep)
 wrdata amplifier_ramp.txt v(inp_skip) i(Vforce2) v(skip_skip) v(vdd_skip)
 
-* 10 mV steps centred on the skip level that the ramps found
+* 10 mV steps centred on the skip level that the ramps found, then one from
+* 1 mV below it, as a pulse step reaches FB in skip mode. The second start is
+* kept as text because the next analysis hides the vectors of this one.
 meas tran skip_rise_v find v(inp_skip) when v(skip_skip)=v(half) rise=1
 meas tran skip_fall_v find v(inp_skip) when v(skip_skip)=v(half) fall=1
 let start = (skip_rise_v + skip_fall_v) / 2 - 5m
+let near = (skip_rise_v + skip_fall_v) / 2 - 1m
+set near = "$&near"
 alter @Vramp[pwl] = [ 0 0 30u 0 ]
 alter Vbase dc = $&start
 alter @Vkick[pulse] = [ 0 10m 1u 1n 1n 1u 100u ]
 tran 0.5n 3u
 wrdata amplifier_skip.txt v(inp_skip) v(skip_skip) v(vdd_skip)
+
+alter Vbase dc = $near
+tran 0.5n 3u
+wrdata amplifier_near.txt v(inp_skip) v(skip_skip) v(vdd_skip)
 .endc
 
 .end

@@ -264,6 +264,20 @@ proc amplifier::skip_steps {times input skip supply} {
     return [dict create assert [expr {$asserted - $rise}] release [expr {$released - $fall}]]
 }
 
+# INP steps up from just below the skip level. Returns the delay from the
+# middle of the rising edge to SKIP passing half the supply.
+proc amplifier::skip_assert {times input skip supply} {
+    set half [expr {[mean $supply] / 2.0}]
+    set sorted [lsort -real $input]
+    set middle [expr {([lindex $sorted 0] + [lindex $sorted end]) / 2.0}]
+    set rise [crossing $times $input $middle 1 [lindex $times 0]]
+
+    if {[value_at $times $skip $rise] >= $half} {
+        error "SKIP already high before the input step"
+    }
+    return [expr {[crossing $times $skip $half 1 $rise] - $rise}]
+}
+
 # ==============================================================================
 # Figures
 # ==============================================================================
@@ -275,6 +289,7 @@ proc amplifier::figures {directory} {
 
     set ramp [read_table [file join $directory amplifier_ramp.txt]]
     set decision [read_table [file join $directory amplifier_skip.txt]]
+    set near [read_table [file join $directory amplifier_near.txt]]
 
     set step [steps [column $tran time] [column $tran v(inp_step)] \
                   [column $tran v(out_step)] [column $tran i(vstep)]]
@@ -284,6 +299,8 @@ proc amplifier::figures {directory} {
                     [column $ramp i(vforce2)] [column $ramp v(skip_skip)] [column $ramp v(vdd_skip)]]
     set delay [skip_steps [column $decision time] [column $decision v(inp_skip)] \
                    [column $decision v(skip_skip)] [column $decision v(vdd_skip)]]
+    set onset [skip_assert [column $near time] [column $near v(inp_skip)] \
+                   [column $near v(skip_skip)] [column $near v(vdd_skip)]]
 
     return [list \
         gain_db           [gain_db $ac] \
@@ -297,6 +314,7 @@ proc amplifier::figures {directory} {
         skip_delay_ns     [expr {1e9 * [worst [dict values $delay]]}] \
         skip_assert_ns    [expr {1e9 * [dict get $delay assert]}] \
         skip_release_ns   [expr {1e9 * [dict get $delay release]}] \
+        skip_near_ns      [expr {1e9 * $onset}] \
         skip_low_supply_v [lindex [column $op v(skip_low)] 0] \
         skip_no_bias_v    [lindex [column $op v(skip_none)] 0]]
 }

@@ -253,6 +253,39 @@ test skip_steps-5 {SKIP that never releases fails} -body {
     amplifier::skip_steps $times $input $stuck $supply
 } -returnCodes error -match glob -result {no crossing of *}
 
+# INP steps up 10 mV at 1 us with a 1 ns edge, from 1 mV below a skip level of
+# 1.2035 V, and SKIP rises after the given delay with a 2 ns edge.
+proc near_case {delay} {
+    set times {}
+    for {set i 0} {$i <= 2000} {incr i} {
+        lappend times [expr {$i * 1e-9}]
+    }
+    set input [piecewise $times {0 1.2025 1e-6 1.2025 1.001e-6 1.2125 2e-6 1.2125}]
+    set up [expr {1.0005e-6 + $delay}]
+    set skip [piecewise $times [list 0 0 [expr {$up - 1e-9}] 0 [expr {$up + 1e-9}] 3.3 2e-6 3.3]]
+    return [list $times $input $skip [lrepeat [llength $times] 3.3]]
+}
+
+test skip_assert-1 {delay from the middle of the input edge} -body {
+    list [format %.2f [expr {1e9 * [amplifier::skip_assert {*}[near_case 15e-9]]}]] \
+        [format %.2f [expr {1e9 * [amplifier::skip_assert {*}[near_case 32e-9]]}]]
+} -result {15.00 32.00}
+
+test skip_assert-2 {a falling input has no rising edge and fails} -body {
+    lassign [near_case 15e-9] times input skip supply
+    amplifier::skip_assert $times [lreverse $input] $skip $supply
+} -returnCodes error -match glob -result {no crossing of *}
+
+test skip_assert-3 {SKIP already high before the step fails} -body {
+    lassign [near_case 15e-9] times input skip supply
+    amplifier::skip_assert $times $input [lrepeat [llength $times] 3.3] $supply
+} -returnCodes error -result {SKIP already high before the input step}
+
+test skip_assert-4 {SKIP that never asserts fails} -body {
+    lassign [near_case 15e-9] times input skip supply
+    amplifier::skip_assert $times $input [lrepeat [llength $times] 0.0] $supply
+} -returnCodes error -match glob -result {no crossing of *}
+
 # ==============================================================================
 # Whole script
 # ==============================================================================
@@ -276,9 +309,10 @@ test script-1 {figures of a known case} -body {
         [near [dict get $figures skip_delay_ns] 60.0 1e-3] \
         [near [dict get $figures skip_assert_ns] 40.0 1e-3] \
         [near [dict get $figures skip_release_ns] 60.0 1e-3] \
+        [near [dict get $figures skip_near_ns] 15.0 1e-3] \
         [near [dict get $figures skip_low_supply_v] 0.02 1e-6] \
         [near [dict get $figures skip_no_bias_v] 0.01 1e-6]
-} -result {0 {gain_db gm_us clamp_low_v clamp_high_v exit_us idd_ua low_vdd_out_v skip_offset_mv skip_delay_ns skip_assert_ns skip_release_ns skip_low_supply_v skip_no_bias_v} 1 1 1 1 1 1 1 1 1 1 1 1 1}
+} -result {0 {gain_db gm_us clamp_low_v clamp_high_v exit_us idd_ua low_vdd_out_v skip_offset_mv skip_delay_ns skip_assert_ns skip_release_ns skip_near_ns skip_low_supply_v skip_no_bias_v} 1 1 1 1 1 1 1 1 1 1 1 1 1 1}
 
 test script-2 {garbled table: non-zero exit and no figure} -body {
     lassign [run_script [file join $cases garbled]] status output
@@ -300,7 +334,17 @@ test script-5 {missing ramp table: non-zero exit and no figure} -body {
     list $status [regexp { = } $output]
 } -result {1 0}
 
-test script-6 {no run folder named} -body {
+test script-6 {missing near-step table: non-zero exit and no figure} -body {
+    lassign [run_script [file join $cases missing_near]] status output
+    list $status [regexp { = } $output]
+} -result {1 0}
+
+test script-7 {garbled near-step table: non-zero exit and no figure} -body {
+    lassign [run_script [file join $cases garbled_near]] status output
+    list $status [regexp { = } $output]
+} -result {1 0}
+
+test script-8 {no run folder named} -body {
     global root
     set saved [array get ::env SIGNOFF_DIR]
     array unset ::env SIGNOFF_DIR
