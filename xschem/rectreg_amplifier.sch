@@ -4,18 +4,18 @@ K {}
 V {}
 S {}
 E {}
-L 4 0 -320 4560 -320 {}
+L 4 0 -320 4720 -320 {}
 T {rectreg_amplifier.sch  Folded-cascode error amplifier with skip comparator} 0 -310 0 0 0.6 0.6 {}
-L 4 0 -260 4560 -260 {}
+L 4 0 -260 4720 -260 {}
 C {devices/ipin.sym} 900 420 0 0 {name=p1 lab=INP}
 C {devices/ipin.sym} 1100 440 0 0 {name=p2 lab=INN}
 C {devices/opin.sym} 3300 600 0 0 {name=p3 lab=OUT}
-C {devices/opin.sym} 4500 700 0 0 {name=p4 lab=SKIP}
+C {devices/opin.sym} 4660 700 0 0 {name=p4 lab=SKIP}
 C {devices/iopin.sym} 0 0 0 1 {name=p5 lab=VDD}
 C {devices/iopin.sym} 0 1300 0 1 {name=p6 lab=VSS}
 C {devices/ipin.sym} 60 200 0 0 {name=p7 lab=IBIAS}
-N 0 0 4520 0 {lab=VDD}
-N 0 1300 4520 1300 {lab=VSS}
+N 0 0 4680 0 {lab=VDD}
+N 0 1300 4680 1300 {lab=VSS}
 T {Bias} 40 -160 0 0 0.5 0.5 {}
 L 4 40 -120 560 -120 {}
 C {sky130_fd_pr/res_high_po.sym} 160 260 0 0 {name=Rb W=0.35 L=400 model=res_high_po spiceprefix=X mult=1
@@ -110,7 +110,7 @@ N 660 0 660 20 {lab=VDD}
 N 660 80 660 90 {}
 N 660 150 660 160 {lab=TAPH}
 N 660 220 660 230 {}
-N 660 290 660 300 {lab=DIV13}
+N 660 290 660 300 {}
 N 660 360 660 370 {}
 N 660 430 660 440 {}
 N 660 500 660 510 {}
@@ -127,11 +127,9 @@ N 660 1200 660 1210 {}
 N 660 1270 660 1300 {lab=VSS}
 N 640 50 640 1300 {lab=VSS}
 N 660 160 700 160 {lab=TAPH}
-N 660 300 700 300 {lab=DIV13}
 N 660 580 700 580 {lab=DIV9}
 N 660 1000 700 1000 {lab=TAPL}
 C {devices/lab_pin.sym} 700 160 0 1 {name=l4 sig_type=std_logic lab=TAPH}
-C {devices/lab_pin.sym} 700 300 0 1 {name=l5 sig_type=std_logic lab=DIV13}
 C {devices/lab_pin.sym} 700 580 0 1 {name=l6 sig_type=std_logic lab=DIV9}
 C {devices/lab_pin.sym} 700 1000 0 1 {name=l7 sig_type=std_logic lab=TAPL}
 N 660 650 720 650 {lab=SENSE}
@@ -385,9 +383,11 @@ N 2860 1150 2860 1300 {lab=VSS}
 N 2820 1150 2820 1210 {lab=NB}
 C {devices/lab_pin.sym} 2820 1210 0 0 {name=l20 sig_type=std_logic lab=NB}
 T {Skip branch} 3340 -160 0 0 0.5 0.5 {}
-L 4 3340 -120 4520 -120 {}
+L 4 3340 -120 4680 -120 {}
 T {MNS1 and MNS2 take half of each fold current. MPSF unbalances the branch,} 3340 -110 0 0 0.25 0.25 {}
 T {so SKIP asserts about 3.6 mV above balance. Without bias NOBIAS holds SKIP low.} 3340 -90 0 0 0.25 0.25 {}
+T {MPF and MNF close a loop around MPK that holds ZS at its trip level, so a} 3340 -70 0 0 0.25 0.25 {}
+T {decision moves ZS by tens of mV and TRIP swings about a volt either way.} 3340 -50 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3420 150 0 0 {name=MPSD L=4 W=1.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 comment="long for matching at 0.75 uA"}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3580 150 0 0 {name=MPSO L=4 W=1.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
@@ -421,72 +421,86 @@ N 3440 830 3440 880 {lab=F2}
 N 3600 830 3600 880 {lab=F1}
 C {devices/lab_pin.sym} 3440 880 0 0 {name=l24 sig_type=std_logic lab=F2}
 C {devices/lab_pin.sym} 3600 880 0 0 {name=l25 sig_type=std_logic lab=F1}
-N 3600 500 3880 500 {lab=ZS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3780 400 0 0 {name=MNCL L=0.5 W=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
-comment="small follower, keeps ZS near 1.8 V so it returns to the trip level quickly"}
-N 3800 370 3800 0 {lab=VDD}
-N 3800 430 3800 500 {lab=ZS}
-N 3800 400 3820 400 {lab=VSS}
-N 3820 400 3820 1300 {lab=VSS}
-N 3760 400 3760 340 {lab=DIV13}
-C {devices/lab_pin.sym} 3760 340 0 0 {name=l26 sig_type=std_logic lab=DIV13}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3900 500 0 0 {name=MPK L=0.5 W=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
-comment="small gate on ZS, trips about 1.1 V below VDD"}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3900 800 0 0 {name=MNK L=1 W=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
-comment="1 uA load"}
-N 3920 500 3920 0 {lab=VDD}
-N 3920 530 3920 770 {lab=YS}
-N 3920 800 3920 1300 {lab=VSS}
-N 3880 800 3860 800 {lab=NB}
-C {devices/lab_pin.sym} 3860 800 0 0 {name=l27 sig_type=std_logic lab=NB}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4020 500 0 0 {name=MPI L=0.5 W=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+N 3600 500 4040 500 {lab=ZS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3860 420 0 1 {name=MNF L=0.5 W=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+comment="minimum, its gate charge rides on ZS"}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3860 580 0 1 {name=MPF L=0.5 W=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+comment="minimum, its gate charge rides on ZS"}
+N 3840 390 3840 0 {lab=VDD}
+N 3840 450 3840 500 {lab=ZS}
+N 3840 550 3840 500 {lab=ZS}
+N 3840 610 3840 1300 {lab=VSS}
+N 3840 420 3810 420 {lab=VSS}
+C {devices/lab_pin.sym} 3810 420 0 0 {name=l26 sig_type=std_logic lab=VSS}
+N 3840 580 3810 580 {lab=VDD}
+C {devices/lab_pin.sym} 3810 580 0 0 {name=l38 sig_type=std_logic lab=VDD}
+N 3880 420 3880 580 {lab=TRIP}
+N 3880 580 3880 650 {lab=TRIP}
+N 3880 650 4080 650 {lab=TRIP}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4060 500 0 0 {name=MPK L=0.5 W=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+comment="small gate on ZS, trips about 1.0 V below VDD"}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4060 800 0 0 {name=MNK L=1 W=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+comment="2 uA, sets how fast TRIP falls on release"}
+N 4080 500 4080 0 {lab=VDD}
+N 4080 530 4080 770 {lab=TRIP}
+N 4080 800 4080 1300 {lab=VSS}
+N 4040 800 4020 800 {lab=NB}
+C {devices/lab_pin.sym} 4020 800 0 0 {name=l27 sig_type=std_logic lab=NB}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4180 500 0 0 {name=MPI L=0.5 W=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 comment="minimum inverter"}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4020 800 0 0 {name=MNI L=0.5 W=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4180 760 0 0 {name=MNI L=0.5 W=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 comment="minimum inverter"}
-N 4000 500 4000 800 {lab=YS}
-N 3920 650 4000 650 {lab=YS}
-N 4040 500 4040 0 {lab=VDD}
-N 4040 530 4040 770 {lab=YB}
-N 4040 800 4040 1300 {lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4140 300 0 0 {name=MPW L=20 W=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4180 880 0 0 {name=MND L=0.5 W=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+comment="diode lifts the threshold near 2.2 V, above the rest level of TRIP"}
+N 4080 650 4160 650 {lab=TRIP}
+N 4160 500 4160 760 {lab=TRIP}
+N 4200 500 4200 0 {lab=VDD}
+N 4200 530 4200 730 {lab=YB}
+N 4200 760 4220 760 {lab=VSS}
+N 4220 760 4220 1300 {lab=VSS}
+N 4200 790 4200 850 {lab=FOOT}
+N 4160 880 4160 820 {lab=FOOT}
+N 4160 820 4200 820 {lab=FOOT}
+N 4200 880 4200 1300 {lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4300 300 0 0 {name=MPW L=20 W=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 comment="weak pull-up, 0.15 uA against the 1 uA of MNW"}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4140 800 0 0 {name=MNW L=2 W=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4300 800 0 0 {name=MNW L=2 W=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 comment="1 uA unit, holds NOBIAS low while the bias runs"}
-N 4160 300 4160 0 {lab=VDD}
-N 4160 330 4160 770 {lab=NOBIAS}
-N 4160 800 4160 1300 {lab=VSS}
-N 4120 300 4120 240 {lab=DIV9}
-C {devices/lab_pin.sym} 4120 240 0 0 {name=l28 sig_type=std_logic lab=DIV9}
-N 4120 800 4120 860 {lab=NB}
-C {devices/lab_pin.sym} 4120 860 0 0 {name=l29 sig_type=std_logic lab=NB}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4280 300 0 0 {name=MPN1 L=0.5 W=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+N 4320 300 4320 0 {lab=VDD}
+N 4320 330 4320 770 {lab=NOBIAS}
+N 4320 800 4320 1300 {lab=VSS}
+N 4280 300 4280 240 {lab=DIV9}
+C {devices/lab_pin.sym} 4280 240 0 0 {name=l28 sig_type=std_logic lab=DIV9}
+N 4280 800 4280 860 {lab=NB}
+C {devices/lab_pin.sym} 4280 860 0 0 {name=l29 sig_type=std_logic lab=NB}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4440 300 0 0 {name=MPN1 L=0.5 W=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 comment="drives 20 fF of comparator inputs"}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4280 500 0 0 {name=MPN2 L=0.5 W=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4440 500 0 0 {name=MPN2 L=0.5 W=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 comment="drives 20 fF of comparator inputs"}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4280 800 0 0 {name=MNN1 L=0.5 W=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4440 800 0 0 {name=MNN1 L=0.5 W=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 comment="drives 20 fF of comparator inputs"}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4400 800 0 0 {name=MNN2 L=0.5 W=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4560 800 0 0 {name=MNN2 L=0.5 W=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 comment="drives 20 fF of comparator inputs"}
-N 4300 300 4300 0 {lab=VDD}
-N 4300 330 4300 470 {lab=NR}
-N 4300 500 4320 500 {lab=VDD}
-N 4320 500 4320 0 {lab=VDD}
-N 4300 530 4300 770 {lab=SKIP}
-N 4300 700 4420 700 {lab=SKIP}
-N 4420 700 4420 770 {lab=SKIP}
-N 4420 700 4500 700 {lab=SKIP}
-N 4300 800 4300 1300 {lab=VSS}
-N 4420 800 4420 1300 {lab=VSS}
-N 4040 650 4220 650 {lab=YB}
-N 4220 500 4220 800 {lab=YB}
-N 4220 500 4260 500 {lab=YB}
-N 4220 800 4260 800 {lab=YB}
-N 4160 400 4240 400 {lab=NOBIAS}
-N 4240 400 4240 300 {lab=NOBIAS}
-N 4240 300 4260 300 {lab=NOBIAS}
-N 4160 600 4360 600 {lab=NOBIAS}
-N 4360 600 4360 800 {lab=NOBIAS}
-N 4360 800 4380 800 {lab=NOBIAS}
+N 4460 300 4460 0 {lab=VDD}
+N 4460 330 4460 470 {lab=NR}
+N 4460 500 4480 500 {lab=VDD}
+N 4480 500 4480 0 {lab=VDD}
+N 4460 530 4460 770 {lab=SKIP}
+N 4460 700 4580 700 {lab=SKIP}
+N 4580 700 4580 770 {lab=SKIP}
+N 4580 700 4660 700 {lab=SKIP}
+N 4460 800 4460 1300 {lab=VSS}
+N 4580 800 4580 1300 {lab=VSS}
+N 4200 650 4380 650 {lab=YB}
+N 4380 500 4380 800 {lab=YB}
+N 4380 500 4420 500 {lab=YB}
+N 4380 800 4420 800 {lab=YB}
+N 4320 400 4400 400 {lab=NOBIAS}
+N 4400 400 4400 300 {lab=NOBIAS}
+N 4400 300 4420 300 {lab=NOBIAS}
+N 4320 600 4520 600 {lab=NOBIAS}
+N 4520 600 4520 800 {lab=NOBIAS}
+N 4520 800 4540 800 {lab=NOBIAS}
 C {devices/lab_wire.sym} 720 550 0 0 {name=l30 sig_type=std_logic lab=SENSE}
 C {devices/lab_wire.sym} 1400 230 0 0 {name=l31 sig_type=std_logic lab=TAIL}
 C {devices/lab_wire.sym} 1520 300 0 0 {name=l32 sig_type=std_logic lab=D1}
@@ -494,4 +508,4 @@ C {devices/lab_wire.sym} 2380 700 0 0 {name=l33 sig_type=std_logic lab=XL}
 C {devices/lab_wire.sym} 2940 400 0 0 {name=l34 sig_type=std_logic lab=XH}
 C {devices/lab_wire.sym} 3440 400 0 0 {name=l35 sig_type=std_logic lab=DS}
 C {devices/lab_wire.sym} 3740 500 0 0 {name=l36 sig_type=std_logic lab=ZS}
-C {devices/lab_wire.sym} 4160 500 0 0 {name=l37 sig_type=std_logic lab=NOBIAS}
+C {devices/lab_wire.sym} 4320 500 0 0 {name=l37 sig_type=std_logic lab=NOBIAS}
