@@ -450,7 +450,7 @@ C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4180 500 0 0 {name=MPI L=0.5 W=1 nf=1 mult=1
 comment="minimum inverter"}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4180 760 0 0 {name=MNI L=0.5 W=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 comment="minimum inverter"}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4180 880 0 0 {name=MND L=0.5 W=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4180 880 0 0 {name=MND L=1 W=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 comment="diode lifts the threshold near 2.2 V, above the rest level of TRIP"}
 N 4080 650 4160 650 {lab=TRIP}
 N 4160 500 4160 760 {lab=TRIP}
