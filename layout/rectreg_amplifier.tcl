@@ -62,11 +62,13 @@ namespace eval amplifier {
         MPSF  pfet  0.5   2.4     {ZS PB VDD}                VDD
         MNS1  nfet  1.5   9       {F1 IBIAS ZS}              VSS
         MNS2  nfet  1.5   9       {F2 IBIAS DS}              VSS
-        MNCL  nfet  1     0.5     {ZS DIV13 VDD}             VSS
+        MNF   nfet  0.5   0.5     {ZS trip VDD}              VSS
+        MPF   pfet  0.5   0.5     {ZS trip VSS}              VDD
         MPK   pfet  1     0.5     {VDD ZS trip}              VDD
-        MNK   nfet  2     1       {VSS NB trip}              VSS
+        MNK   nfet  4     1       {VSS NB trip}              VSS
         MPI   pfet  1     0.5     {VDD trip tripbar}         VDD
-        MNI   nfet  1     0.5     {VSS trip tripbar}         VSS
+        MNI   nfet  1     0.5     {foot trip tripbar}        VSS
+        MND   nfet  1     1       {VSS foot foot}            VSS
         MPW   pfet  0.5   20      {VDD DIV9 NOBIAS}          VDD
         MNW   nfet  4     2       {VSS NB NOBIAS}            VSS
         MPN1  pfet  2     0.5     {VDD NOBIAS stack}         VDD
@@ -78,8 +80,8 @@ namespace eval amplifier {
         RD17  res   0.35  225.44  {VDD link2}                VSS
         RD16  res   0.35  191.47  {link2 TAPH}               VSS
         RD15  res   0.35  32.98   {TAPH link3}               VSS
-        RD14  res   0.35  225.44  {link3 DIV13}              VSS
-        RD13  res   0.35  225.44  {DIV13 link4}              VSS
+        RD14  res   0.35  225.44  {link3 link14}             VSS
+        RD13  res   0.35  225.44  {link14 link4}             VSS
         RD12  res   0.35  225.44  {link4 link5}              VSS
         RD11  res   0.35  225.44  {link5 link6}              VSS
         RD10  res   0.35  225.44  {link6 DIV9}               VSS
@@ -105,8 +107,8 @@ namespace eval amplifier {
     # its slow nodes (ZS and trip) stay inside one channel.
     variable rows {
         N {MB0 MB1 MBP MBC MLN MLM MFL MHA MHB MTH MNL0 MNR0 MNL1 MNR1 MNL2 MNR2}
-          {MNC1 MNC2 MNS2 MNS1 MNCL MPSF MPSO MPK MPI MPSD MNK MNI MNN1 MNN2 MNW
-           MPN1 MPN2 MPW}
+          {MPSD MNC1 MNC2 MNS2 MNS1 MPSO MPSF MPF MPK MPI MNF MNK MNI MND MNN1
+           MNN2 MNW MPN1 MPN2 MPW}
         P {MPB MBD MT0 MT1 MT2 MT3 MT4 PAIR}
           {MP1 MP2 MPC1 MPC2 MTL MLA MLB MHN MHM MFH}
         R {Rb Rp CXH CXL Cc Rc}
@@ -114,17 +116,22 @@ namespace eval amplifier {
            RD2 RD1 RD0}
     }
 
-    # Trunk field of every net that runs in more than one channel
+    # Trunk field of every net that runs in more than one channel. F1 and F2
+    # move in opposite directions, so their trunks and tracks are kept apart
+    # to avoid coupling that slows the fold nodes twice over.
     variable fields {
         left  {VDD VSS NB PB PC replica}
-        spine {IBIAS SENSE F1 F2 D1 OUT XL TAPL lowmirror XH highmirror TAPH}
-        right {DIV13 DIV9}
+        spine {IBIAS F1 SENSE TAPL F2 D1 OUT XL lowmirror XH highmirror TAPH}
+        right {DIV9}
     }
+    variable apart {F1 F2}
 
     # Slow nodes of the skip comparator, drawn in metal 1 lanes just above
     # their row instead of on channel tracks, because each fF on ZS adds
-    # about 4 ns to the skip decision
-    variable lanes {ZS trip DS tripbar}
+    # about 1 ns to the skip decision. ZS and trip lie at the two ends of the
+    # stack, because TRIP swings a volt against tens of mV on ZS and any
+    # coupling between them acts as Miller capacitance.
+    variable lanes {ZS DS tripbar trip}
 
     # Ports in the order of the schematic's subcircuit line
     variable ports {INP INN OUT SKIP VDD VSS IBIAS}
@@ -389,6 +396,26 @@ proc amplifier::row {parts names start direction top} {
 }
 
 # ------------------------------------------------------------------------------
+# Track order
+# ------------------------------------------------------------------------------
+# Moves the later of two nets that would take neighbouring tracks to the far
+# end of the list, so that at least one other track lies between them
+proc amplifier::separate {nets pair} {
+    set first [lsearch -exact $nets [lindex $pair 0]]
+    set second [lsearch -exact $nets [lindex $pair 1]]
+    if {$first < 0 || $second < 0 || abs($first - $second) != 1 || [llength $nets] < 3} {
+        return $nets
+    }
+    set later [expr {max($first, $second)}]
+    set moved [lindex $nets $later]
+    set rest [lreplace $nets $later $later]
+    if {$later == [llength $rest]} {
+        return [linsert $rest 0 $moved]
+    }
+    return [concat $rest [list $moved]]
+}
+
+# ------------------------------------------------------------------------------
 # Cell
 # ------------------------------------------------------------------------------
 proc amplifier::draw {cell} {
@@ -397,6 +424,7 @@ proc amplifier::draw {cell} {
     variable fields
     variable ports
     variable lanes
+    variable apart
     variable pitch
     variable step
     variable rise
@@ -455,6 +483,8 @@ proc amplifier::draw {cell} {
                 lappend local $net
             }
         }
+        set long [separate $long $apart]
+
         set count 0
         foreach net $lanes {
             if {[lsearch -index 0 $found $net] >= 0} {

@@ -308,6 +308,23 @@ test amplifier-gap-well {wells of two nets keep the high-voltage spacing} -body 
 } -result {2.0 0.0 0.2 2.0 1.5}
 
 # ------------------------------------------------------------------------------
+# Track order
+# ------------------------------------------------------------------------------
+test amplifier-separate-middle {the later of two neighbours goes to the far end} -body {
+    list [amplifier::separate {IBIAS F1 F2 D1 OUT} {F1 F2}] \
+        [amplifier::separate {IBIAS F2 F1 D1 OUT} {F1 F2}]
+} -result {{IBIAS F1 D1 OUT F2} {IBIAS F2 D1 OUT F1}}
+
+test amplifier-separate-end {neighbours at the end: the later one goes first} -body {
+    amplifier::separate {IBIAS D1 F1 F2} {F1 F2}
+} -result {F2 IBIAS D1 F1}
+
+test amplifier-separate-kept {nets already apart, alone or absent are kept} -body {
+    list [amplifier::separate {F1 D1 F2} {F1 F2}] [amplifier::separate {F1 F2} {F1 F2}] \
+        [amplifier::separate {IBIAS F1 D1} {F1 F2}]
+} -result {{F1 D1 F2} {F1 F2} {IBIAS F1 D1}}
+
+# ------------------------------------------------------------------------------
 # Refused arguments
 # ------------------------------------------------------------------------------
 test amplifier-bad-fingers {a net list that does not alternate is refused} -body {
