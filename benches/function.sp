@@ -7,10 +7,12 @@
 .param code    = 16
 .param vstart  = {0.985 * 3.3}
 
-* Loop preset near the settled amplifier output at tt, and a longer run at
-* light load, where an overshoot bleeds off at the quiescent rate only.
+* Loop preset near the settled amplifier output at tt. The run is longer at
+* light load, where an overshoot bleeds off at the quiescent rate only, and
+* at 4.0 V, where the amplifier must travel from its preset to the corner's
+* own level.
 .param vpreset = {preset(vdd, iload)}
-.param tstop   = {iload < 1m ? 20u : 16u}
+.param tstop   = {iload < 1m || vdd < 4.2 ? 20u : 14u}
 
 * coil and macro
 Xcoil    AC1 AC2 coil voc={vdd}
