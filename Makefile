@@ -40,6 +40,17 @@ build/layout/rectreg_bridge.mag: layout/rectreg_bridge.tcl
 	  | magic -dnull -noconsole -rcfile $(MAGICRC) > rectreg_bridge.log 2>&1 \
 	  || { cat rectreg_bridge.log; exit 1; }
 
+# Comparator layout, in a folder of its own because the bridge rule clears
+# build/layout
+layout: build/comparator/rectreg_comparator.mag
+
+build/comparator/rectreg_comparator.mag: layout/rectreg_comparator.tcl
+	rm -rf $(@D)
+	mkdir -p $(@D)
+	cd $(@D) && echo 'source $(CURDIR)/$<; comparator::build rectreg_comparator' \
+	  | magic -dnull -noconsole -rcfile $(MAGICRC) > rectreg_comparator.log 2>&1 \
+	  || { cat rectreg_comparator.log; exit 1; }
+
 # Bridge extraction, capacitance only, one device per schematic device.
 # Magic runs on copies of the cells so that its .ext files stay out of
 # build/layout.

@@ -1,5 +1,5 @@
 # ==============================================================================
-# layout.test  Tests of the bridge layout script
+# layout.test  Tests of the bridge and comparator layout scripts
 # ==============================================================================
 
 package require tcltest
@@ -204,5 +204,129 @@ test bad-zero-fingers {a zero finger count is refused} -body {
 test bad-length {a finger width that is not a length is refused} -body {
     bridge::device P9 nfet 30 20um 0 0
 } -returnCodes error -result {'20um' is not a length in um}
+
+# ==============================================================================
+# Comparator
+# ==============================================================================
+set comparator_script [file join $root layout rectreg_comparator.tcl]
+source $comparator_script
+
+# One Magic run draws the whole comparator.
+set comparator [magic_results [list \
+    "source $comparator_script" \
+    {comparator::draw rectreg_comparator} \
+    {set ports {}} \
+    {for {set i [port first]} {$i <= [port last]} {incr i} {lappend ports [port $i name]}} \
+    {puts "RESULT ports $ports"} \
+    {foreach name {MA MR1 MR2 MB MPF MWX MS8 MS6 MS4 MS5 MS2 MBD MS1 MS3} {puts "RESULT $name [comparator::bbox $name]"}} \
+    {foreach net {GATE W} {select top cell; findlabel $net; puts "RESULT label_$net [box values]"}} \
+]]
+
+proc comparator_box {name} {
+    dict get $::comparator $name
+}
+
+# Distance from the centre of a port's name to the outline of a device,
+# zero inside it
+proc label_distance {net name} {
+    lassign [comparator_box label_$net] a1 b1 a2 b2
+    lassign [comparator_box $name] x1 y1 x2 y2
+    set x [expr {($a1 + $a2) / 2.0}]
+    set y [expr {($b1 + $b2) / 2.0}]
+    set dx [expr {max(0.0, $x1 - $x, $x - $x2)}]
+    set dy [expr {max(0.0, $y1 - $y, $y - $y2)}]
+    expr {hypot($dx, $dy)}
+}
+
+# ------------------------------------------------------------------------------
+# Placement
+# ------------------------------------------------------------------------------
+# MA stands in its VIN well, MR1 and MR2 share a VOUT well, and MB stands in
+# the W well, 2 um apart where the well changes. MA's 2 um fingers match
+# MR1's and MB's 4 um fingers match MR2's, so each pair is one height.
+test comparator-matched-pairs {MR1 beside MA and MR2 beside MB, one height each} -body {
+    lassign [comparator_box MA] a1 a2 a3 a4
+    lassign [comparator_box MR1] b1 b2 b3 b4
+    lassign [comparator_box MR2] c1 c2 c3 c4
+    lassign [comparator_box MB] d1 d2 d3 d4
+    near_list [list [expr {$b1 - $a3}] [expr {$c1 - $b3}] [expr {$d1 - $c3}] \
+        [expr {($a4 - $a2) - ($b4 - $b2)}] [expr {($c4 - $c2) - ($d4 - $d2)}] \
+        [expr {$d4 - $a4}]] {2.0 0.0 2.0 0.0 0.0 0.0}
+} -result 1
+
+test comparator-bias-row {the bias mirrors abut in one row under one top edge} -body {
+    set names {MS8 MS6 MS4 MS5 MS2 MBD MS1 MS3}
+    set gaps {}
+    foreach first [lrange $names 0 end-1] second [lrange $names 1 end] {
+        lappend gaps [expr {[lindex [comparator_box $second] 0] - [lindex [comparator_box $first] 2]}]
+        lappend gaps [expr {[lindex [comparator_box $second] 3] - [lindex [comparator_box $first] 3]}]
+    }
+    near_list $gaps [lrepeat 14 0.0]
+} -result 1
+
+test comparator-ports {every port is labelled, in the subcircuit's order} -body {
+    dict get $comparator ports
+} -result {VIN VOUT VDD VSS W IBIAS VCTRL SKIP READY GATE}
+
+# The names sit on the tracks just above the pull-up and the well holder.
+test comparator-output-ports {GATE lies over MPF and W over MWX} -body {
+    list [expr {[label_distance GATE MPF] < 3.0}] [expr {[label_distance W MWX] < 7.0}] \
+        [expr {[label_distance GATE MWX] > [label_distance GATE MPF]}]
+} -result {1 1 1}
+
+# ------------------------------------------------------------------------------
+# Geometry
+# ------------------------------------------------------------------------------
+test comparator-finger-nets {finger edges alternate source and drain around each gate} -body {
+    list [comparator::nets 1 S G D] [comparator::nets 3 S G D]
+} -result {{S G D} {S G D G S G D}}
+
+# Three spans on two tracks: C, the heaviest, takes the lowest track, A
+# overlaps it and takes the next, B fits after A with 1 um to spare, and D
+# comes 0.2 um after A's end, too close to share A's track.
+test comparator-tracks {spans share a track only with 0.5 um between them} -body {
+    set assigned [comparator::tracks {{A 0 10 3} {B 11 20 2} {C 5 15 5} {D 10.2 12 1}}]
+    lmap net {A B C D} {dict get $assigned $net}
+} -result {1 1 0 2}
+
+test comparator-tracks-weight {the heavier of two overlapping spans goes lower, in either order} -body {
+    list [comparator::tracks {{A 0 10 5} {C 5 15 3}}] [comparator::tracks {{A 0 10 3} {C 5 15 5}}]
+} -result {{A 0 C 1} {C 0 A 1}}
+
+# Magic reports a snake of n segments of length s as n s - 4.03 + 0.13 (n - 2).
+test comparator-segments {RT gives fourteen segments that add up to 408 um} -body {
+    lassign [comparator::segments 408] count length
+    list $count [format %.3f [expr {$count * $length - 4.03 + 0.13 * ($count - 2)}]]
+} -result {14 408.000}
+
+test comparator-gap {wells of two nets keep the high-voltage spacing} -body {
+    list [comparator::gap {pfet VDD} {pfet W}] [comparator::gap {pfet W} {pfet W}] \
+        [comparator::gap {nfet VSS} {nfet VSS}] [comparator::gap {nfet VSS} {pfet VDD}] \
+        [comparator::gap {res VSS} {res VSS}] [comparator::gap {res VSS} {nfet VSS}] \
+        [comparator::gap {cap {}} {pfet VDD}]
+} -result {2.0 0.0 0.0 2.0 0.2 1.5 1.5}
+
+# ------------------------------------------------------------------------------
+# Refused arguments
+# ------------------------------------------------------------------------------
+test comparator-bad-fingers {a zero finger count is refused} -body {
+    comparator::nets 0 S G D
+} -returnCodes error -result {finger count '0' is not a positive integer}
+
+test comparator-bad-span {an empty span is refused} -body {
+    comparator::tracks {{A 5 5 1}}
+} -returnCodes error -result {span 'A 5 5 1' is not a net, two ends and a weight}
+
+test comparator-bad-weight {a span without a weight is refused} -body {
+    comparator::tracks {{A 0 5}}
+} -returnCodes error -result {span 'A 0 5' is not a net, two ends and a weight}
+
+test comparator-bad-length {a resistor length that is not a number is refused} -body {
+    comparator::segments 408um
+} -returnCodes error -result {resistor length '408um' is not a positive length in um}
+
+test comparator-bad-kind {an unknown device kind is refused} -body {
+    comparator::generate X1 qfet 1 1 1
+} -returnCodes error -result {unknown device kind 'qfet'}
 
 cleanupTests
