@@ -645,7 +645,7 @@ proc comparator::draw {cell} {
     set bottom 0.0
     set heights [dict create]
     set labels [dict create]
-    set row 0
+    set channels [dict create]
     foreach {left right} $rows {
         set tallest 0.0
         foreach name [concat $left $right] {
@@ -668,6 +668,7 @@ proc comparator::draw {cell} {
         set spans {}
         set names [dict create]
         dict for {net xs} $points {
+            dict incr channels $net
             set contacts $xs
             if {[dict exists $trunks $net]} {
                 lappend xs [dict get $trunks $net]
@@ -728,10 +729,14 @@ proc comparator::draw {cell} {
         }
         set count [expr {max(1, [tcl::mathfunc::max -1 {*}[dict values $assigned]] + 1)}]
         set bottom [expr {$base + ($count - 1) * $pitch + 0.2 + $clear}]
-        incr row
     }
 
     # Trunks
+    dict for {net count} $channels {
+        if {$count > 1 && ![dict exists $trunks $net]} {
+            error "net '$net' runs in $count channels but has no trunk"
+        }
+    }
     dict for {net x} $trunks {
         if {![dict exists $heights $net] || [llength [dict get $heights $net]] < 2} {
             error "trunk net '$net' does not run in two channels"
