@@ -31,7 +31,8 @@ build/netlist/%.spice: xschem/%.sch
 	@grep -q '^\.subckt $*' $@ || { cat $@.log; rm -f $@; exit 1; }
 
 # Drawn leaves, each with the kit's device cells beside it
-layout: build/layout/rectreg_bridge.mag build/amplifier/rectreg_amplifier.mag
+layout: build/layout/rectreg_bridge.mag build/amplifier/rectreg_amplifier.mag \
+        build/comparator/rectreg_comparator.mag
 
 build/layout/rectreg_bridge.mag: layout/rectreg_bridge.tcl
 	@mkdir -p $(@D)
@@ -48,6 +49,14 @@ build/amplifier/rectreg_amplifier.mag: layout/rectreg_amplifier.tcl
 	cd $(@D) && echo 'source $(CURDIR)/$<; amplifier::build rectreg_amplifier' \
 	  | magic -dnull -noconsole -rcfile $(MAGICRC) > rectreg_amplifier.log 2>&1 \
 	  || { cat rectreg_amplifier.log; exit 1; }
+
+# Comparator layout, likewise
+build/comparator/rectreg_comparator.mag: layout/rectreg_comparator.tcl
+	rm -rf $(@D)
+	mkdir -p $(@D)
+	cd $(@D) && echo 'source $(CURDIR)/$<; comparator::build rectreg_comparator' \
+	  | magic -dnull -noconsole -rcfile $(MAGICRC) > rectreg_comparator.log 2>&1 \
+	  || { cat rectreg_comparator.log; exit 1; }
 
 # Bridge extraction, capacitance only, one device per schematic device.
 # Magic runs on copies of the cells so that its .ext files stay out of
