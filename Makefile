@@ -16,7 +16,7 @@ export PDK_ROOT PDK
 
 .PHONY: all netlists layout extract sim test headroom crossings clean
 
-all: netlists
+all: netlists layout extract
 
 netlists: $(NETLISTS)
 
@@ -58,27 +58,34 @@ build/comparator/rectreg_comparator.mag: layout/rectreg_comparator.tcl
 	  | magic -dnull -noconsole -rcfile $(MAGICRC) > rectreg_comparator.log 2>&1 \
 	  || { cat rectreg_comparator.log; exit 1; }
 
-# Bridge extraction, capacitance only, one device per schematic device.
-# Magic runs on copies of the cells so that its .ext files stay out of
-# build/layout.
-extract: build/merged/rectreg_bridge.spice
+# Extraction of the drawn leaves, capacitance only, one device per schematic
+# device. Magic runs in a folder of its own for each leaf, on copies of the
+# cells, so that its .ext files stay out of the layout folders.
+EXTRACTED := $(patsubst %,build/merged/%.spice,rectreg_bridge rectreg_comparator rectreg_amplifier)
+extract: $(EXTRACTED)
 
-build/merged/rectreg_bridge.spice: build/layout/rectreg_bridge.mag layout/rectreg_extract.tcl
-	rm -rf $(@D)
-	mkdir -p $(@D)
-	cp build/layout/*.mag $(@D)
-	cd $(@D) && echo 'source $(CURDIR)/layout/rectreg_extract.tcl; extraction::build rectreg_bridge' \
-	  | magic -dnull -noconsole -rcfile $(MAGICRC) > rectreg_bridge.log 2>&1 \
-	  || { cat rectreg_bridge.log; exit 1; }
-	@grep -q '^\.subckt rectreg_bridge ' $@ || { cat $(@D)/rectreg_bridge.log; rm -f $@; exit 1; }
+build/merged/rectreg_bridge.spice: build/layout/rectreg_bridge.mag
+build/merged/rectreg_comparator.spice: build/comparator/rectreg_comparator.mag
+build/merged/rectreg_amplifier.spice: build/amplifier/rectreg_amplifier.mag
+
+build/merged/%.spice: layout/rectreg_extract.tcl
+	rm -rf build/merged/$* $@
+	mkdir -p build/merged/$*
+	cp $(dir $(filter %.mag,$^))*.mag build/merged/$*
+	cd build/merged/$* && echo 'source $(CURDIR)/layout/rectreg_extract.tcl; extraction::build $*' \
+	  | magic -dnull -noconsole -rcfile $(MAGICRC) > $*.log 2>&1 \
+	  || { cat $*.log; exit 1; }
+	@grep -q '^\.subckt $* ' build/merged/$*/$*.spice \
+	  || { cat build/merged/$*/$*.log; exit 1; }
+	cp build/merged/$*/$*.spice $@
 
 # Main job: the whole macro at typical
-sim: netlists
+sim: all
 	signoff sim $(CONFIG) function --corner tt
 
 # Largest load held at 4.0 V, a sweep too long for CI
 HEADROOM_CORNER ?= tt
-headroom: netlists
+headroom: all
 	signoff sim $(CONFIG) function --corner $(HEADROOM_CORNER) \
 	  --at vdd=4.0 --at iload=5m,6m,7m,8m
 

@@ -115,7 +115,7 @@ proc extraction::device_line {device} {
 }
 
 # Each merged device takes the place of its first finger, and every other
-# line (capacitors and comments included) is kept as it is.
+# line (capacitors, poly resistors, MiM capacitors and comments) is kept as it is.
 proc extraction::merge {lines} {
     set output {}
     set groups [dict create]
@@ -126,6 +126,10 @@ proc extraction::merge {lines} {
                 lappend output text $line
             }
             {^[Cc]\S*\s+\S+\s+\S+\s+[-+.0-9eE]+[a-zA-Z]?(\s+\$.*)?$} {
+                lappend output text $line
+            }
+            {^[Xx]\S*\s+\S+\s+\S+\s+\S+\s+sky130_fd_pr__res_\S+(\s+[lLwW]=[-+.0-9eE]+[a-zA-Z]*)+$} -
+            {^[Xx]\S*\s+\S+\s+\S+\s+sky130_fd_pr__cap_\S+(\s+[lLwW]=[-+.0-9eE]+[a-zA-Z]*)+$} {
                 lappend output text $line
             }
             {^[Xx]} {

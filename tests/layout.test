@@ -138,6 +138,16 @@ test merge-keeps-capacitors {every capacitor line is kept as written} -body {
     lsearch -all -inline -regexp $lines {^C}
 } -result {{C0 A B 1.5f} {C1 G VSS 0} {C2 A VSS 0.25p $ **FLOATING}}
 
+# Poly resistors and MiM capacitors come out of Magic as subcircuit lines
+# with no diffusion; they pass through, between the two fingers of X0.
+test merge-passives {resistor and capacitor lines are kept as written} -body {
+    set lines [extraction::merge [extraction::read_lines \
+        [file join $cases passives netlist.spice]]]
+    list [lsearch -all -inline -regexp $lines {^X[13]}] \
+        [parameter [lindex [lsearch -all -inline -regexp $lines {^X0}] 0] w] \
+        [llength [lsearch -all -regexp $lines {^X}]]
+} -result {{{X1 VSS A VSS sky130_fd_pr__res_high_po_0p35 l=1.02723k} {X3 A B sky130_fd_pr__cap_mim_m3_1 l=22.4 w=22.4}} 8 3}
+
 test merge-groups {fingers merge only with their own width, gate, length and model} -body {
     set summary {}
     foreach device [merged_devices groups] {
