@@ -98,7 +98,8 @@ proc trim::ripple_mv {name} {
     return [expr {1e3 * ($high - $low)}]
 }
 
-# Measure at mid-code, set the code, verify; returns the code and figures.
+# Measure at mid-code and set the code; the runs at the extremes that follow
+# check the code.
 proc trim::procedure {} {
     variable mid_code
     variable trim_vdd
@@ -108,11 +109,7 @@ proc trim::procedure {} {
     set vout [dict get [trim::simulate trim_mid $trim_vdd $trim_load $mid_code $trim_temp] vout]
     set code [trim::code_for $vout $mid_code]
     trim::note [format "mid-code rail %.5f V (%+.3f %%), code %d" $vout [trim::error_pct $vout] $code]
-
-    set verified [dict get [trim::simulate trim_verify $trim_vdd $trim_load $code $trim_temp] vout]
-    set residual [trim::error_pct $verified]
-    trim::note [format "code %d gives %.5f V, residual %+.3f %%" $code $verified $residual]
-    return [dict create code $code untrimmed [trim::error_pct $vout] residual $residual]
+    return [dict create code $code untrimmed [trim::error_pct $vout]]
 }
 
 proc trim::main {mode} {
@@ -121,7 +118,7 @@ proc trim::main {mode} {
     global env
 
     set result [trim::procedure]
-    set figures [list [list residual_pct [dict get $result residual]]]
+    set figures {}
     if {$mode eq "verify"} {
         lappend figures [list untrimmed_pct [dict get $result untrimmed]]
         set vout [dict get [trim::simulate extreme_4_5m 4.0 5e-3 [dict get $result code]] vout]

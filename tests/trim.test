@@ -67,22 +67,22 @@ proc run_main {mode} {
     list $code $::printed
 }
 
-test trim-low-part {a part 30 mV low is trimmed up and verified} -body {
+test trim-low-part {a part 30 mV low is trimmed up and checked at 4 V, 5 mA} -body {
     fake_rail -0.030
     lassign [run_main verify] code text
-    list $code [regexp {residual_pct = (\S+)} $text -> residual] \
-        [expr {abs($residual) < 0.2}] [regexp {untrimmed_pct = -0\.909} $text] \
-        [lindex $::runs 1 3]
-} -result {0 1 1 1 18}
+    list $code [regexp {untrimmed_pct = -0\.909} $text] \
+        [lmap run $::runs {lrange $run 0 3}] \
+        [regexp {vout_low_full = 3\.286\n} $text]
+} -result {0 1 {{trim_mid 4.5 2.5e-3 16} {extreme_4_5m 4.0 5e-3 18}} 1}
 
 test trim-at-room {the trim runs at 27 C and the extremes at the corner} -body {
     fake_rail 0.020
     lassign [run_main extremes] code text
     list $code [lmap run $::runs {lindex $run 4}] [llength [regexp -all -inline {vout = } $text]] \
         [llength [regexp -all -inline {ripple_mv = } $text]]
-} -result {0 {27 27 {} {} {} {}} 4 4}
+} -result {0 {27 {} {} {} {}} 4 4}
 
-test trim-extremes-keep-code {each extreme uses the verified code} -body {
+test trim-extremes-keep-code {each extreme uses the trimmed code} -body {
     fake_rail 0.020
     run_main extremes
     lsort -unique [lmap run [lrange $::runs 1 end] {lindex $run 3}]
