@@ -31,12 +31,12 @@ Xtrim    TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 RAIL 0 trimcode code={code}
 .option xmu=0.45
 
 .tran 1n 30u uic
-.save v(RAIL) v(xdut.ready) v(xdut.skip) v(xdut.g1) v(xdut.g2) @m.xdut.xcomp1.xmbd.msky130_fd_pr__nfet_g5v0d10v5[id]
+.save v(RAIL) v(xdut.ready) v(xdut.skip) v(xdut.g1) v(xdut.g2) @m.xdut.xbias.xm14.msky130_fd_pr__pfet_g5v0d10v5[id]
 
 .control
 run
 set wr_singlescale
 set wr_vecnames
-wrdata startup.txt v(RAIL) v(xdut.ready) v(xdut.skip) v(xdut.g1) v(xdut.g2) @m.xdut.xcomp1.xmbd.msky130_fd_pr__nfet_g5v0d10v5[id]
+wrdata startup.txt v(RAIL) v(xdut.ready) v(xdut.skip) v(xdut.g1) v(xdut.g2) @m.xdut.xbias.xm14.msky130_fd_pr__pfet_g5v0d10v5[id]
 .endc
 .end

@@ -12,7 +12,7 @@ namespace eval startup {
     variable final_window   2e-6
     variable settled_window 10e-6
     variable min_pulses     1
-    variable bias           {@m.xdut.xcomp1.xmbd.msky130_fd_pr__nfet_g5v0d10v5[id]}
+    variable bias           {@m.xdut.xbias.xm14.msky130_fd_pr__pfet_g5v0d10v5[id]}
 }
 
 proc startup::figures {path} {
@@ -39,10 +39,12 @@ proc startup::figures {path} {
     lassign [measure::tail_window $time $settled_window] from to
     measure::require_settled $time $rail [list $gate1 $gate2] [expr {0.5 * $final}] $from $to $min_pulses
 
-    # Bias at 90 percent of its final value, for good. Comparator switching
-    # kicks the bias diode in every RF period, so the time is taken on means
-    # over whole periods.
-    set current [measure::vector $data $bias]
+    # Bias at 90 percent of its final value, for good, taken on the PMOS
+    # that feeds comparator 1 from the bias cell (the drawn comparator's
+    # devices lose their names in extraction). Its drain current is negative.
+    # Comparator switching kicks the bias diode in every RF period, so the
+    # time is taken on means over whole periods.
+    set current [lmap value [measure::vector $data $bias] {expr {-$value}}]
     set final_bias [measure::mean $time $current $start $stop]
     if {$final_bias <= 0} {
         error "the bias current ends at [format %.4g $final_bias] A"

@@ -9,7 +9,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts startup.tcl]
 set folder [makeDirectory startup_cases]
 set period [expr {1.0 / 13.56e6}]
-set bias {@m.xdut.xcomp1.xmbd.msky130_fd_pr__nfet_g5v0d10v5[id]}
+set bias {@m.xdut.xbias.xm14.msky130_fd_pr__pfet_g5v0d10v5[id]}
 
 # ==============================================================================
 # Synthetic runs
@@ -97,7 +97,7 @@ proc startup_run {name args} {
         v(xdut.ready) "\[rail \$t\] * \[pwl \$t {$ready}\]" \
         v(xdut.g1)    "\[gate \$t [dict get $options gate1]\]" \
         v(xdut.g2)    "\[gate \$t [dict get $options gate2]\]" \
-        $::bias       "\[pwl \$t {$bias}\] + [dict get $options kick] * sin(2 * 3.141592653589793 * \$t / \$::period)"]
+        $::bias       "-(\[pwl \$t {$bias}\] + [dict get $options kick] * sin(2 * 3.141592653589793 * \$t / \$::period))"]
     foreach dropped [dict get $options drop] {
         dict unset columns $dropped
     }
@@ -242,7 +242,7 @@ test post-missing-file {} -setup {
 test post-missing-vector {} -body {
     startup_run no_bias_vector drop [list $bias]
     lassign [run_post no_bias_vector] status output
-    list $status [regexp -line {^\w+ = } $output] [string match "*has no vector @m.xdut.xcomp1*" $output]
+    list $status [regexp -line {^\w+ = } $output] [string match "*has no vector @m.xdut.xbias*" $output]
 } -result {1 0 1}
 
 test post-garbled {} -body {
