@@ -15,21 +15,21 @@ namespace eval comparator {
 
     # Transistors with their total width. Finger edges alternate source and
     # drain from the left. Lower-case nets are the schematic's unnamed ones.
-    # MA is drawn as four 2 um fingers so that each one matches MR1, and MR2
-    # has the 4 um finger of MB.
+    # MA is drawn as four 2 um fingers and MB as twenty, so that each finger
+    # matches its reference diode MR1 or MR2.
     #  name   kind  w     l     nf  source   gate     drain    body
     variable transistors {
         MBD    nfet  2     2     1   VSS      IBIAS    IBIAS    VSS
         MS1    nfet  8     2     4   VSS      IBIAS    NG1      VSS
-        MS2    nfet  1     2     1   VSS      IBIAS    NGA      VSS
+        MS2    nfet  0.67  2     1   VSS      IBIAS    NGA      VSS
         MS3    nfet  8     2     4   VSS      IBIAS    XA       VSS
-        MS4    nfet  18    2     9   VSS      IBIAS    NG2      VSS
+        MS4    nfet  9     2     3   VSS      IBIAS    NG2      VSS
         MS5    nfet  2     2     1   VSS      IBIAS    pb       VSS
         MS6    nfet  40    1     4   VSS      IBIAS    zs       VSS
         MS8    nfet  1     2     1   VSS      IBIAS    ZB       VSS
         MSW    nfet  8     0.5   1   zs       ON       ZB       VSS
         MPBD   pfet  4     1     1   VDD      pb       pb       VDD
-        MPOF   pfet  16    1     2   VDD      pb       NGB      VDD
+        MPOF   pfet  8     1     1   VDD      pb       NGB      VDD
         MT     nfet  4     1     1   ts       VCTRL    pt       VSS
         MPTD   pfet  4     1     1   VDD      pt       pt       VDD
         MPTM   pfet  4     1     1   VDD      pt       NGA      VDD
@@ -38,8 +38,8 @@ namespace eval comparator {
         MCA    nfet  4     0.5   1   XA       VDD      za       VSS
         MXAP   pfet  1     0.5   1   VDD      XA       XAB      VDD
         MXAN   nfet  2     0.5   1   VSS      XA       XAB      VSS
-        MR2    pfet  4     0.5   1   VOUT     NG2      NG2      VOUT
-        MB     pfet  40    0.5   10  VIN      NGB      ZB       W
+        MR2    pfet  2     0.5   1   VOUT     NG2      NG2      VOUT
+        MB     pfet  40    0.5   20  VIN      NGB      ZB       W
         MZP    pfet  6     0.5   1   W        ZB       ZD       W
         MZN    nfet  0.5   1     1   VSS      ZB       ZD       VSS
         MZF1   nfet  2     0.5   1   zfm      ZD       ZB       VSS
@@ -118,6 +118,7 @@ namespace eval comparator {
         MLS2   nfet  4     0.5   1   VSS      ENPB     PG       VSS
         MLP1   pfet  2     0.5   1   W        pgb      PG       W
         MLP2   pfet  1     1     1   W        PG       pgb      W
+        MLD1   pfet  0.5   2     1   W        VDD      PG       W
         MFU    pfet  2     0.5   1   VDD      ONB      FIRED    VDD
         MFDN   nfet  2     0.5   1   VSS      RN       FIRED    VSS
         MFIP   pfet  1     0.5   1   VDD      FIRED    firedb   VDD
@@ -136,12 +137,14 @@ namespace eval comparator {
         MLF2   nfet  4     0.5   1   VSS      EFB      pgfb     VSS
         MLQ1   pfet  1     1     1   W        pgfb     PGF      W
         MLQ2   pfet  1     1     1   W        PGF      pgfb     W
+        MLD2   pfet  0.5   2     1   W        VDD      PGF      W
         MQF1   nfet  16    0.5   2   qfm      ZD       PGF      VSS
         MQF2   nfet  16    0.5   2   VSS      TA       qfm      VSS
         MLG1   nfet  8     0.5   1   VSS      ON       FDG      VSS
         MLG2   nfet  8     0.5   1   VSS      ONB      fdgb     VSS
         MLH1   pfet  1     1     1   W        fdgb     FDG      W
         MLH2   pfet  1     1     1   W        FDG      fdgb     W
+        MLD3   pfet  0.5   2     1   W        VDD      FDG      W
         MPF    pfet  120   0.5   12  VDD      PGF      GATE     W
         MPH    pfet  10    0.5   1   W        PG       GATE     W
         MNF    nfet  12    0.5   2   VSS      NG2D     GATE     VSS
@@ -154,15 +157,19 @@ namespace eval comparator {
         MHN    nfet  10    0.5   1   GATE     RDYB     VDD      VSS
         MHP    pfet  20    0.5   2   GATE     vc       hm       W
         MHS    nfet  10    0.5   1   VSS      RDYB     hm       VSS
+        MPX1   pfet  1     1     1   W        VDD      xs       W
+        MNX1   nfet  4     0.5   1   VSS      READY    xs       VSS
+        MNX2   nfet  0.5   8     1   VSS      VDD      xs       VSS
+        MXT    nfet  10    0.5   1   VSS      xs       GATE     VSS
     }
 
     # Resistors list their two ends and their length, capacitors their top
     # and bottom plates and their side, all in um
     #  name  kind  size   nets
     variable passives {
-        RT    res   408    {VSS ts}
-        RGA   res   255    {NGA NG1}
-        RGB   res   12.75  {NGB NG2}
+        RT    res   612    {VSS ts}
+        RGA   res   360    {NGA NG1}
+        RGB   res   25.5   {NGB NG2}
         CIB   cap   22.4   {IBIAS VSS}
         CN1   cap   10     {NG1 VOUT}
         CNA   cap   10     {NGA VOUT}
@@ -187,10 +194,11 @@ namespace eval comparator {
          MCA MXAN MXAP RGB RGA}
 
         {MHRS MFU MFIP MFKP MEF1 MEF2 MEF3 MEFP MNXP1 MNXP2 MNGP MFDN MFIN
-         MFKN MEF4 MEF5 MEF6 MEFN MNXN1 MNXN2 MNGN MHS MHRN MHN MNF MNF2 MNF1
-         MOD2 MOD1 MSD MSIN MSEKN MSEKP MSIP MSU1 MSU2}
-        {MQF1 MQF2 MLF1 MLF2 MLQ1 MLQ2 MWX MPF MPH MFD MFE MHP MLH1 MLH2 MLP1
-         MLP2 MLG1 MLG2 MLS2 MLS1 MEIN MEN1 MEN2 MEIP MEP1 MEP2 MHRP}
+         MFKN MEF4 MEF5 MEF6 MEFN MNXN1 MNXN2 MNGN MHS MHRN MPX1 MNX2 MNX1 MXT
+         MHN MNF MNF2 MNF1 MOD2 MOD1 MSD MSIN MSEKN MSEKP MSIP MSU1 MSU2}
+        {MQF1 MQF2 MLF1 MLF2 MLQ1 MLQ2 MLD2 MWX MPF MPH MFD MFE MHP MLH1 MLH2
+         MLD3 MLP1 MLP2 MLD1 MLG1 MLG2 MLS2 MLS1 MEIN MEN1 MEN2 MEIP MEP1 MEP2
+         MHRP}
 
         {MRAL MRDP MSKP MRNP MRDN MSKN MRAN MRNN MAD1 MAD2 MARN MAKN MAU2 MAU1
          MAU3 MARP MAKP MFE1 MFE2 MFE3 MOU1 MOU2 MONP MOKP MFE4 MFE5 MFE6 MONN
