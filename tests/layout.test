@@ -362,7 +362,7 @@ set comparator [magic_results [list \
     {set ports {}} \
     {for {set i [port first]} {$i <= [port last]} {incr i} {lappend ports [port $i name]}} \
     {puts "RESULT ports $ports"} \
-    {foreach name {MA MR1 MR2 MB MPF MWX MS8 MS6 MS4 MS5 MS2 MBD MS1 MS3} {puts "RESULT $name [comparator::bbox $name]"}} \
+    {foreach name {MA MR1 MR2 MB MPF MWX MS8 MS6 MS4 MS5 MS2 MBD MS1 MS3 MLQ2 MLD2 MXT MHN} {puts "RESULT $name [comparator::bbox $name]"}} \
     {foreach net {GATE W} {select top cell; findlabel $net; puts "RESULT label_$net [box values]"}} \
 ]]
 
@@ -386,8 +386,8 @@ proc label_distance {net name} {
 # Placement
 # ------------------------------------------------------------------------------
 # MA stands in its VIN well, MR1 and MR2 share a VOUT well, and MB stands in
-# the W well, 2 um apart where the well changes. MA's 2 um fingers match
-# MR1's and MB's 4 um fingers match MR2's, so each pair is one height.
+# the W well, 2 um apart where the well changes. MA's and MB's 2 um fingers
+# match MR1 and MR2, so all four are one height.
 test comparator-matched-pairs {MR1 beside MA and MR2 beside MB, one height each} -body {
     lassign [comparator_box MA] a1 a2 a3 a4
     lassign [comparator_box MR1] b1 b2 b3 b4
@@ -395,7 +395,8 @@ test comparator-matched-pairs {MR1 beside MA and MR2 beside MB, one height each}
     lassign [comparator_box MB] d1 d2 d3 d4
     near_list [list [expr {$b1 - $a3}] [expr {$c1 - $b3}] [expr {$d1 - $c3}] \
         [expr {($a4 - $a2) - ($b4 - $b2)}] [expr {($c4 - $c2) - ($d4 - $d2)}] \
-        [expr {$d4 - $a4}]] {2.0 0.0 2.0 0.0 0.0 0.0}
+        [expr {($a4 - $a2) - ($d4 - $d2)}] [expr {$d4 - $a4}]] \
+        {2.0 0.0 2.0 0.0 0.0 0.0 0.0}
 } -result 1
 
 test comparator-bias-row {the bias mirrors abut in one row under one top edge} -body {
@@ -406,6 +407,17 @@ test comparator-bias-row {the bias mirrors abut in one row under one top edge} -
         lappend gaps [expr {[lindex [comparator_box $second] 3] - [lindex [comparator_box $first] 3]}]
     }
     near_list $gaps [lrepeat 14 0.0]
+} -result 1
+
+# The PGF holder shares the W well between MLQ2 and MWX, and the empty-rail
+# pull-down MXT abuts the follower MHN, so that neither lengthens the PGF or
+# GATE track.
+test comparator-holders {MLD2 abuts MLQ2 and MWX, MXT abuts MHN} -body {
+    near_list [list \
+        [expr {[lindex [comparator_box MLD2] 0] - [lindex [comparator_box MLQ2] 2]}] \
+        [expr {[lindex [comparator_box MWX] 0] - [lindex [comparator_box MLD2] 2]}] \
+        [expr {[lindex [comparator_box MHN] 0] - [lindex [comparator_box MXT] 2]}]] \
+        {0.0 0.0 0.0}
 } -result 1
 
 test comparator-ports {every port is labelled, in the subcircuit's order} -body {
@@ -438,10 +450,10 @@ test comparator-tracks-weight {the heavier of two overlapping spans goes lower, 
 } -result {{A 0 C 1} {C 0 A 1}}
 
 # Magic reports a snake of n segments of length s as n s - 4.03 + 0.13 (n - 2).
-test comparator-segments {RT gives fourteen segments that add up to 408 um} -body {
-    lassign [comparator::segments 408] count length
+test comparator-segments {RT gives twenty-two segments that add up to 612 um} -body {
+    lassign [comparator::segments 612] count length
     list $count [format %.3f [expr {$count * $length - 4.03 + 0.13 * ($count - 2)}]]
-} -result {14 408.000}
+} -result {22 612.000}
 
 test comparator-gap {wells of two nets keep the high-voltage spacing} -body {
     list [comparator::gap {pfet VDD} {pfet W}] [comparator::gap {pfet W} {pfet W}] \
@@ -466,8 +478,8 @@ test comparator-bad-weight {a span without a weight is refused} -body {
 } -returnCodes error -result {span 'A 0 5' is not a net, two ends and a weight}
 
 test comparator-bad-length {a resistor length that is not a number is refused} -body {
-    comparator::segments 408um
-} -returnCodes error -result {resistor length '408um' is not a positive length in um}
+    comparator::segments 612um
+} -returnCodes error -result {resistor length '612um' is not a positive length in um}
 
 test comparator-bad-kind {an unknown device kind is refused} -body {
     comparator::generate X1 qfet 1 1 1
