@@ -14,7 +14,7 @@ NETLISTS   := $(LEAVES:%=build/netlist/%.spice)
 
 export PDK_ROOT PDK
 
-.PHONY: all netlists layout extract sim test headroom crossings clean
+.PHONY: all netlists layout extract sim test check headroom crossings clean
 
 all: netlists layout extract
 
@@ -99,6 +99,17 @@ crossings: netlists
 # Tests of the project's measures and scripts
 test:
 	tclsh tests/all.tcl
+
+# Tests, then the sign-off of every configuration; CI runs this
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
+check: all test
+	@status=0; \
+	for config in $(SIGNOFF_CONFIGS); do \
+	  echo "=== signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; \
+	echo "=== signoff/pending"; cat signoff/pending; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -289,6 +289,51 @@ bias drew 16.53 uA against its 15 uA typical budget (biasstart at the
 crossings). R1 sets the beta-multiplier current, so IBIAS rises by a third.
 A lower nominal current would leave bias_low_rail at ss_cold (1.11 uA against
 1.0 uA) without margin, so the case is listed and not mended.
+1.25 Finger width of the turn-off sense pair
+------------------------------------------------------------------------------
+
+With MR2 at 2 um, MB was first kept as ten 4 um fingers. On the comparator
+bench (extracted) that gave an offset of 0.1305 V at tt against 0.1022 V with
+twenty 2 um fingers, and at ff_cold the bench failed with no rise through
+1.692 V after 250 ns; the cause of the ff_cold failure was not looked into.
+The wider fingers saved only 0.03 ns of delay at tt and 4.4 fF on ZB, so MB
+is drawn as twenty 2 um fingers, each matching a finger of MR2.
+
+1.26 Delay added by the drawn comparator
+------------------------------------------------------------------------------
+
+The comparator bench reads a turn-off delay of 2.50 to 2.90 ns on the
+schematic and 3.51 to 3.69 ns on the merged extraction (four corners), and an
+offset of 0.102 to 0.130 V against 0.090 to 0.107 V. The drawn wiring puts
+24.2 fF on ZB, 37.1 fF on ZD, 38.3 fF on PGF and 61.4 fF on GATE.
+
+1.27 Start-up probe lost in extraction
+------------------------------------------------------------------------------
+
+The start-up bench took the bias current on comparator 1's bias diode by its
+device name. Once the whole macro ran on the extracted comparator, whose
+devices are renumbered, every start-up run stopped with "no such vector" and
+the three start-up rows gave no figure. The bench now probes the bias cell's
+output PMOS that feeds comparator 1 (same current, and the bias cell is
+simulated from its schematic), with the sign turned in the measure.
+
+1.28 Sign-off without the drawn cells
+------------------------------------------------------------------------------
+
+A clean-clone run of the CI script failed after 2730 s: it built the netlists
+but not the layouts, so every drawn cell reported a missing .mag file and the
+bridge's planted fault had nothing to break. The CI script now runs
+`make netlists layout extract` before the tests and the sign-off.
+
+1.29 Extraction of resistors and MIM capacitors
+------------------------------------------------------------------------------
+
+The finger merge of the extraction was written for the bridge, which holds
+only transistors. On the comparator it stopped at the first poly resistor
+("has no w") and on the amplifier at a length written with a unit suffix. The
+merge now passes resistor and MIM capacitor lines through as written, with a
+test case of its own.
+
 
 2 Unmet limits and their attempts
 ==============================================================================
@@ -339,3 +384,41 @@ recover from the 3 percent start at these corners.
 At ff_cold, 5.0 V and 5 mA the rail ripples by 22.1 mV against 20 mV, with
 the loop firing in bursts of about 12 pulses every 0.8 us. Attempt 1 is the
 first cut; the loop has not been tuned against this row yet.
+
+3 Simulator settings
+==============================================================================
+
+3.1 Shunt on every node
+------------------------------------------------------------------------------
+
+The first cut needed rshunt=1e12 because comparator nodes lost every driver in
+some states (section 1.6). The rebuilt comparator drives every internal node
+in every state: the latch and level-shifter legs have holders, and PG, PGF and
+FDG have the weak pull-ups MLD1 to MLD3. The shunt is removed from every
+configuration. Runs made without it: function at tt, 4.5 V, 2.5 mA gave
+3.3174 V at a relative tolerance of 2e-3 (3.3174 V with the shunt), and the
+reverse bench at tt, 5.0 V, 5 mA gave 0.208 percent (schematic, before the
+last comparator sizes).
+
+3.2 Relative tolerance
+------------------------------------------------------------------------------
+
+The stall of section 1.6 did not recur: with the rebuilt comparator and no
+shunt, runs at reltol=1e-3 finished on the function and efficiency benches
+(tt, schematic, the comparator before its last sizes). The two tolerances
+compare as follows:
+
+============  =====================  ==========  ==========  =============
+Bench         Condition              1e-3        2e-3        Tenth of margin
+============  =====================  ==========  ==========  =============
+function      4.5 V, 2.5 mA          3.3173 V    3.3174 V    3.2 mV
+efficiency    4.0 V, 5 mA            84.71 %     84.04 %     1.4 points
+============  =====================  ==========  ==========  =============
+
+Both differences lie within a tenth of the margin to the limit (3.2505 to
+3.3495 V, and 70 percent). The other whole-macro benches (reverse,
+quiescent, load step, start-up, swing and the trim command) were started at
+both tolerances but the runs at 1e-3 did not finish within the session, so
+their comparison is not made; the key tolerance_study stays pending. The
+sign-off keeps reltol=2e-3; the run time at 1e-3 was not measured on the
+extracted core.

@@ -10,10 +10,11 @@ conduction in each half-cycle sets the rail and no regulator dropout is paid.
 Until the rail is up, the pass devices are diode-connected and the bridge
 conducts passively.
 
-This is the first cut: every block is transistors on the schematic, the
-whole macro regulates at the typical corner, and every transistor row has its
-testbench. Layout, the cycle-averaged model and the closing of the corners are
-not done yet.
+The bridge, the comparator and the amplifier are drawn in Magic, checked (DRC,
+LVS) and extracted, and the whole-macro rows run on their extraction; the
+ladder and the bias are simulated from their schematics. The cycle-averaged
+model is not built yet, and many whole-macro rows are still unmet or refused as
+unsettled at some corners (section 3 and `signoff/pending`).
 
 ## 1 Block diagram
 
@@ -59,88 +60,89 @@ comparators' reference inputs included, draws from VDD.
 
 ## 3 Results
 
-The following table gives every row of the specification's sign-off with its
-limit, the figure at tt and the worst figure over the corners. Every figure
-comes from the schematic netlists, with estimated wire loads and no extracted
-layout, in the `signoff run signoff/rectreg.toml` that `bash .ci/run` made on
-a clean clone of this revision. "Unsettled" marks a run whose measure refused
-a rail still moving at the end, and every row not met stands in
-`signoff/pending` with its reason.
+The table gives every row of `signoff/rectreg.toml` as the run
+`signoff run signoff/rectreg.toml -j 7` printed it on this tree (output in
+build/full2, not committed). The bridge, the comparator and the amplifier are
+simulated from their extracted layouts (capacitance only, fingers merged by
+`make extract`); the ladder and the bias from their schematics. Block rows
+name their cell. This run was not made on a clean clone, and `bash .ci/run`
+has not yet been run on a clean clone of this tree. "Unsettled" marks a run
+whose measure refused a rail still moving at the end; every row not met
+stands in `signoff/pending` with its figure and reason.
 
-| Row | Limit | tt | Worst | Status |
-|---|---|---|---|---|
-| function_typical | 3.2505 to 3.3495 V | 3.3053 V | 3.3053 V | met |
-| function_corners | 3.201 to 3.399 V | 3.3051, 3.3052 V | 3.3126 V (ss_hot, 5 mA); ss_cold unsettled | pending |
-| vout_trimmed | 3.2505 to 3.3495 V | 3.3050, 3.3051 V; 5.0 V, 0.1 mA unsettled | 3.3126 V (ss_hot); ss_cold unsettled | pending |
-| untrimmed_in_span | -6 to 6 % (8 samples) | -0.05 to 0.62 % | 0.62 % | met |
-| trim_step | at most 0.4 % | 0.3952 % | 0.3953 % (ss_cold) | met |
-| trim_span_down | at least 6 % | 6.104 % | 6.102 % (ss_hot) | met |
-| trim_span_up | at least 6 % | 6.102 % | 6.099 % (ss_hot) | met |
-| efficiency | at least 70 % | 81.4 % | 81.4 % (tt); ss_hot unsettled | pending |
-| efficiency_stretch | at least 80 % (tt) | 81.4 % | 81.4 % | met (stretch) |
-| reverse_charge | at most 5 % | 31.3 % | 137 % (ss_hot) | pending |
-| reverse_charge_mismatch | at most 5 % (8 samples) | 21.5 to 41.4 % | 41.4 % (sample 8) | pending |
-| quiescent | at most 230 uA | unsettled | unsettled | pending |
-| load_step_droop | at most 80 mV | 16.1, 14.3 mV | 16.1 mV (tt, 4.0 V); 3 runs unsettled | pending |
-| load_step_ringing | at most 30 % | 6.4, 1.5 % | 6.4 % (tt, 4.0 V); 3 runs unsettled | pending |
-| loop_ripple | at most 20 mV | 3.6, 3.7 mV | 22.1 mV (ff_cold, 5.0 V, 5 mA) | pending |
-| loop_phase_margin | at least 45 deg | no model | no model | pending |
-| am_rejection | at least 20 dB | no model | no model | pending |
-| am_rejection_stretch | at least 30 dB (tt) | no model | no model | stretch |
-| startup_settle | at most 60 us | no model | no model | pending |
-| startup_bias | at most 40 us | 15.5 us | 18.2 us (ss_cold) | met |
-| startup_comparators | at most 40 us | 25.6 us | 29.6 us (ss_hot) | met |
-| bias_startup | at most 5 us | 0 us | 0.09 us (ss_hot, 1 us ramp) | met |
-| model_agreement | at most 3 points | no model | no model | pending |
+| Row | Status | Figure (limit, worst corner, spread) |
+|---|---|---|
+| function_typical | met | 3.31899 V (at least 3.2505, at most 3.3495) at tt iload=2.5m |
+| function_corners | pending | 3 of 8 runs gave no value: at ss_hot iload=0.1m, the post of bench function exited with 1: measure failed: rail unsettled: 0.224 mV/us over the window |
+| vout_trimmed | pending | 4 of 4 runs gave no value: at tt, the command of bench trim exited with 1: measure failed: rail unsettled: -0.730 mV/us over the window |
+| untrimmed_in_span | pending | 6 of 8 runs gave no value: at tt sample 1, the command of bench trim_mc exited with 1: measure failed: rail unsettled: -1.017 mV/us over the window |
+| trim_step | met | 0.39527 % (at most 0.4) at ss_cold; 4 values from 0.39509 to 0.39527 |
+| trim_span_down | met | 6.10174 % (at least 6) at ss_hot; 4 values from 6.1017 to 6.1098 |
+| trim_span_up | met | 6.09941 % (at least 6) at ss_hot; 4 values from 6.0994 to 6.1081 |
+| efficiency | pending | 2 of 4 runs gave no value: at ss_hot iload=5m vdd=4.0, the post of bench efficiency exited with 1: measure failed: rail unsettled: -34.355 mV/us over the window |
+| reverse_charge | pending | 1 of 4 runs gave no value: at ss_hot iload=5m vdd=5.0, the post of bench reverse exited with 1: measure failed: rail unsettled: -51.031 mV/us over the window |
+| reverse_charge_mismatch | met | 2.79037 % (at most 5) at tt iload=5m vdd=5.0 sample 2; 8 values from 0.79028 to 2.7904 |
+| quiescent | pending | 1 of 2 runs gave no value: at tt vdd=5.0, the post of bench quiescent exited with 1: measure failed: rail unsettled: 0.278 mV/us over the window |
+| load_step_droop | pending | 6 of 8 runs gave no value: at tt vdd=4.0, the post of bench loadstep exited with 1: measure failed: before the step, rail unsettled: -1.081 mV/us over the window |
+| load_step_ringing | pending | 6 of 8 runs gave no value: at tt vdd=4.0, the post of bench loadstep exited with 1: measure failed: before the step, rail unsettled: -1.081 mV/us over the window |
+| loop_ripple | pending | 4 of 4 runs gave no value: at tt, the command of bench trim exited with 1: measure failed: rail unsettled: -0.730 mV/us over the window |
+| loop_phase_margin | pending | there is no [[bench]] named model yet |
+| am_rejection | pending | there is no [[bench]] named model yet |
+| startup_settle | pending | there is no [[bench]] named model yet |
+| startup_bias | pending | 4 of 4 runs gave no value: at tt iload=1m vdd=4.0, the post of bench startup exited with 1: measure failed: rail unsettled: -0.770 mV/us over the window |
+| startup_comparators | pending | 4 of 4 runs gave no value: at tt iload=1m vdd=4.0, the post of bench startup exited with 1: measure failed: rail unsettled: -0.770 mV/us over the window |
+| bias_startup | met | 0.0927 us (at most 5) at ss_hot tramp=1u; 8 values from 0 to 0.0927 |
+| model_agreement | pending | there is no [[bench]] named model yet |
+| swing_rejection | met | 23.848 dB (at least 20) at tt iload=5m vdd=4.3 |
+| trim_mc_low_full | pending | 6 of 8 runs gave no value: at tt sample 1, the command of bench trim_mc exited with 1: measure failed: rail unsettled: -1.017 mV/us over the window |
+| well_forward | pending | 2 of 4 runs gave no value: at ss_hot iload=5m vdd=4.0, the post of bench efficiency exited with 1: measure failed: rail unsettled: -34.355 mV/us over the window |
+| well_forward_5v | pending | 1 of 4 runs gave no value: at ss_hot iload=5m vdd=5.0, the post of bench reverse exited with 1: measure failed: rail unsettled: -51.031 mV/us over the window |
+| startup_overshoot_5v | pending | 4 of 4 runs gave no value: at tt iload=0.1m vdd=5.0, the post of bench startup exited with 1: measure failed: rail unsettled: -1.341 mV/us over the window |
+| bridge_passive_rail | pending | 2.4973 V (at least 2.5) at ss_hot vdd=4.0; 4 values from 2.4973 to 2.8217, 1 outside |
+| bridge_offstate | met | 0.142955 uA (at least -10, at most 10) at ss_hot vdd=5.0; 4 values from -0.025677 to 0.14295 |
+| conduction_rise | met | 5.55641 pC (at least 0) at ss_cold vdd=4.0; 4 values from 5.5564 to 19.209 |
+| comparator_threshold_most | met | -0.322379 V (at most -0.3) at ff_cold; 4 values from -0.36896 to -0.32238 |
+| comparator_threshold_least | met | 0.52847 V (at least 0.35, at most 0.6) at ff_cold; 4 values from 0.47261 to 0.52847 |
+| comparator_delay | pending | 3.68715 ns (at most 1.5) at ss_cold; 4 values from 3.5062 to 3.6871, 4 outside |
+| comparator_offset | met | 0.0897852 V (at least 0, at most 0.2) at ss_cold; 4 values from 0.089785 to 0.10697 |
+| amplifier_gain | met | 73.336 dB (at least 60) at ss_hot; 4 values from 73.336 to 78.548 |
+| amplifier_clamp_low | met | 0.67963 V (at least 0.6, at most 0.8) at ss_hot; 4 values from 0.67963 to 0.70269 |
+| amplifier_clamp_high | met | 2.8526 V (at least 2.8, at most 3) at ss_hot; 4 values from 2.8526 to 2.9393 |
+| amplifier_clamp_exit | met | 0.12439 us (at most 2) at ss_hot; 4 values from 0.089268 to 0.12439 |
+| amplifier_current | met | 24.082 uA (at most 25) at ff_cold; 4 values from 23.001 to 24.082 |
+| amplifier_low_supply | met | 0.52429 V (at most 0.8) at ff_cold; 4 values from 0.52288 to 0.52429 |
+| skip_offset | met | 2.9555 mV (at least 2, at most 6) at ss_cold; 4 values from 2.9555 to 3.8896 |
+| skip_delay | met | 62.407 ns (at most 75) at ss_hot; 4 values from 38.502 to 62.407 |
+| skip_low_supply | met | 2.4765e-08 V (at most 0.3) at ss_hot; 4 values from 5.0177e-09 to 2.4765e-08 |
+| skip_no_bias | met | 3.8137e-08 V (at most 0.3) at ss_hot; 4 values from 1.2118e-08 to 3.8137e-08 |
+| feedforward | met | 0.8641 (at least 0.8) at ff_cold; 4 values from 0.8641 to 0.8895 |
+| bias_ready_rise | met | 2.1219 V (at least 1.9, at most 2.3) at ss_hot; 4 values from 2.0926 to 2.1219 |
+| bias_ready_fall | met | 1.996 V (at least 1.9) at ff_cold; 4 values from 1.996 to 2.0234 |
+| bias_ready_pulses | met | 1 (at least 1, at most 1) at tt; 4 values from 1 to 1 |
+| bias_supply | met | 12.7304 uA (at most 15) at tt |
+| bias_low_rail | met | 1.1135 uA (at least 1) at ss_cold |
+| trim_monotonic | met | 0.39315 % (at least 0.2) at ss_hot; 4 values from 0.39315 to 0.39372 |
 
-The project adds rows of its own on the blocks and on the review's cases.
-
-| Row | Limit | tt | Worst | Status |
-|---|---|---|---|---|
-| swing_rejection | at least 20 dB (tt) | 23.3 dB | 23.3 dB | met |
-| comparator_delay | at most 1.5 ns | 4.09 ns | 4.19 ns (ss_cold) | pending |
-| comparator_offset | 0 to 0.2 V | 0.077 V | 0.100 V | met |
-| amplifier_gain | at least 60 dB | 80.0 dB | 78.4 dB (ss_hot) | met |
-| amplifier_clamp_low | 0.6 to 0.8 V | 0.691 V | 0.679 V (ss_hot) | met |
-| amplifier_clamp_high | 2.8 to 3.0 V | 2.897 V | 2.853 V (ss_hot) | met |
-| amplifier_clamp_exit | at most 2 us | 0.070 us | 0.074 us (ss_hot) | met |
-| amplifier_current | at most 25 uA | 17.7 uA | 17.8 uA (ff_cold) | met |
-| amplifier_low_supply | at most 0.8 V | 0.524 V | 0.524 V (ff_cold) | met |
-| bias_ready_rise | 1.9 to 2.3 V | 2.103 V | 2.122 V (ss_hot) | met |
-| bias_ready_fall | at least 1.9 V | 2.006 V | 1.996 V (ff_cold) | met |
-| bias_ready_pulses | exactly 1 | 1 | 1 | met |
-| bias_supply | at most 15 uA (tt) | 12.7 uA | 12.7 uA | met |
-| bias_low_rail | at least 1.0 uA (ss_cold) | | 1.11 uA | met |
-
-The benches print further figures that the review asks for. At 4.0 V and
-5 mA the efficiency bench reads at most one gate pulse in any half-cycle at
-every settled corner, and the amplifier output sits 0.6 to 0.8 V above its
-most-conduction clamp (1.31 to 1.48 V against 0.68 to 0.70 V). From an empty
-rail at 4.0 V and 1 mA, READY rises with the passive rail at 2.11 to 2.13 V,
-the rail overshoots its final value by 1.4 to 1.9 percent after the first
-driven pulse, and it stays within 1 percent from 36.1 to 42.2 us on. The
-swing between 4.0 and 4.6 V at 5 mA leaves 20.6 mV of rail ripple at 100 kHz
-at tt. An earlier sign-off run centred that swing on the corner's 4.5 V by
-mistake and read 25.8 dB; the row now sets 4.3 V.
+The drawn leaves have their own sign-offs: `signoff/rectreg_bridge.toml`,
+`signoff/rectreg_comparator.toml` (SIGNOFF PASS on its offset row, extracted)
+and `signoff/rectreg_amplifier.toml`.
 
 ## 4 Cost of simulation
 
-The macro holds 206 MOS devices, against a budget of 100 (design notes,
-section 1.9). A whole-macro transient at tt, 5.0 V and 2.5 mA took 74 s of
-processor time for 14 us, about 5.3 s per simulated microsecond, with the
-amplifier's first compensation and while other simulations shared the
-machine. At 4.0 V and tt the loop holds the rail at its set point up to 6 mA.
-At 7 mA the amplifier sits at its clamp and the rail reaches 3.27 V after
-20 us, and at 8 mA 3.21 V (the sweep of `make headroom`, schematic, run with
-the compensation of 1 Mohm and 3 pF that preceded the present 1.5 pF). The last
-`bash .ci/run` on a clean clone took 907 s of wall time on 8 cores (108
-processor-minutes), inside the aim of 30 minutes; a machine with 2 cores would
-need about four times as long.
+The macro simulates 152 MOS devices in each comparator, 74 in the amplifier
+(both merged extractions), 8 in the bridge and the schematic ladder and bias.
+A whole-macro function run at tt, 4.5 V and 2.5 mA (14 us) took 156 s of
+processor time on the extracted core. The run `signoff run
+signoff/rectreg.toml -j 7` took 31.8 min of wall time and 216
+processor-minutes, over the 180 processor-minutes that CI may spend; this
+stands in `signoff/pending` as ci_processor_time. The comparator's own
+sign-off took 8.7 min of wall time and 16.6 processor-minutes with 2 cores.
+`bash .ci/run` prints its wall time and its processor time at the end.
 
 ## 5 Set-up
 
 The project needs the SKY130 PDK (sky130A) under `PDK_ROOT`, ngspice 45,
-xschem, and `signoff`, the project's sign-off command. Only `SIGNOFF PASS`,
+xschem, Magic, and `signoff`, the project's sign-off command. Only `SIGNOFF PASS`,
 the last line of `signoff run`, is signed off; `SIGNOFF OPEN` means that every
 failing item stands in `signoff/pending`. Debian's `make` and `tcl8.6` do the
 rest. On a fresh machine with those tools, the main job (the whole macro at
@@ -148,12 +150,13 @@ the typical corner, printing its figures) is
 
     apt-get install -y make tcl8.6 && make sim
 
-and the tests of the project's measures and scripts are
+and the tests, followed by the sign-off of every configuration, are
 
-    apt-get install -y make tcl8.6 && make test
+    apt-get install -y make tcl8.6 && make check
 
-`bash .ci/run` builds every netlist from source, runs the tests, runs
-`signoff run` whole on each configuration in `signoff/` and prints
+`make check` is what `bash .ci/run` runs: it builds every netlist, layout and
+extraction from source, runs the tcltest suite (`make test` alone), runs
+`signoff run` on each configuration in `signoff/` and prints
 `signoff/pending`. `make headroom` sweeps the load at 4.0 V, a run too long
 for CI.
 
