@@ -348,6 +348,12 @@ level shifter into a two-stage driver, seven stages from the input to the
 gate. The slow part is the sense node, whose current grows only with the
 input's slope near the zero, and the chain behind it. The turn-off offset
 (0.077 V) was kept small, so the delay is not hidden by turning off early.
+Attempt 2, a cascoded common-gate sense, gave 2.2 to 3.1 ns (schematic).
+Attempt 3, the turn-off detector in the well's domain with at most three
+stages to an unseries pull-up, gave 2.1 to 2.5 ns (schematic). The final list,
+with the quiescent reductions, reads 2.50 to 2.90 ns on the schematic and
+3.51 to 3.69 ns extracted (sections 1.25 and 1.26). After three recorded
+attempts the row stays pending with its best figure, 3.51 ns extracted.
 
 2.2 Reverse charge
 ------------------------------------------------------------------------------
@@ -358,6 +364,10 @@ with a turn-off offset near 0.08 V. At 5.0 V the device fires at the coil
 peak, and the comparator's 4 ns turn-off lets up to 51 mA flow back after the
 terminal has fallen through the rail at about 0.1 V/ns. An offset scaled to
 that slope (about 0.35 V) or a faster turn-off path is the next attempt.
+Attempt 2, the rebuilt comparator (schematic), read 0.16 to 2.3 percent.
+Attempt 3, the same circuit on its extracted layout, read 0.58 to
+4.19 percent before the last sizes and, with them, 0.94 percent at ff_cold,
+1.72 at tt and 5.87 at ss_cold, with ss_hot unsettled.
 
 2.3 Quiescent current
 ------------------------------------------------------------------------------
@@ -367,7 +377,10 @@ at 1.25 to 1.36 mV/us after 40 us. While bleeding, the macro draws about
 136 uA at 4.0 V and 125 uA at 5.0 V, inside the limit, but in regulation each
 comparator fires a short pulse in most half-cycles and adds about 95 uA of
 gate charge (section 1.7). Attempt 1 was the first cut, attempt 2 the
-200 fF blanking capacitor of section 1.7, withdrawn.
+200 fF blanking capacitor of section 1.7, withdrawn. Attempt 3, the skip
+regime with the rebuilt comparator, read 170.5 uA at 4.0 V and 127 uA at
+5.0 V on the schematic. On the extracted final comparator the 4.0 V run
+reads 1093 uA and the 5.0 V run is unsettled; the cause is not traced yet.
 
 2.4 Settling of the steady-state runs
 ------------------------------------------------------------------------------
