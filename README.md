@@ -61,8 +61,8 @@ comparators' reference inputs included, draws from VDD.
 ## 3 Results
 
 The table gives every row of `signoff/rectreg.toml` as the run
-`signoff run signoff/rectreg.toml -j 7` printed it on this tree (output in
-build/full2, not committed). The bridge, the comparator and the amplifier are
+`signoff run signoff/rectreg.toml -j 7` (build/full2, not committed) printed
+it on this tree; the column View says which netlists the figure comes from. The bridge, the comparator and the amplifier are
 simulated from their extracted layouts (capacitance only, fingers merged by
 `make extract`); the ladder and the bias from their schematics. Block rows
 name their cell. This run was not made on a clean clone, and `bash .ci/run`
@@ -70,58 +70,58 @@ has not yet been run on a clean clone of this tree. "Unsettled" marks a run
 whose measure refused a rail still moving at the end; every row not met
 stands in `signoff/pending` with its figure and reason.
 
-| Row | Status | Figure (limit, worst corner, spread) |
-|---|---|---|
-| function_typical | met | 3.31899 V (at least 3.2505, at most 3.3495) at tt iload=2.5m |
-| function_corners | pending | 3 of 8 runs gave no value: at ss_hot iload=0.1m, the post of bench function exited with 1: measure failed: rail unsettled: 0.224 mV/us over the window |
-| vout_trimmed | pending | 4 of 4 runs gave no value: at tt, the command of bench trim exited with 1: measure failed: rail unsettled: -0.730 mV/us over the window |
-| untrimmed_in_span | pending | 6 of 8 runs gave no value: at tt sample 1, the command of bench trim_mc exited with 1: measure failed: rail unsettled: -1.017 mV/us over the window |
-| trim_step | met | 0.39527 % (at most 0.4) at ss_cold; 4 values from 0.39509 to 0.39527 |
-| trim_span_down | met | 6.10174 % (at least 6) at ss_hot; 4 values from 6.1017 to 6.1098 |
-| trim_span_up | met | 6.09941 % (at least 6) at ss_hot; 4 values from 6.0994 to 6.1081 |
-| efficiency | pending | 2 of 4 runs gave no value: at ss_hot iload=5m vdd=4.0, the post of bench efficiency exited with 1: measure failed: rail unsettled: -34.355 mV/us over the window |
-| reverse_charge | pending | 1 of 4 runs gave no value: at ss_hot iload=5m vdd=5.0, the post of bench reverse exited with 1: measure failed: rail unsettled: -51.031 mV/us over the window |
-| reverse_charge_mismatch | met | 2.79037 % (at most 5) at tt iload=5m vdd=5.0 sample 2; 8 values from 0.79028 to 2.7904 |
-| quiescent | pending | 1 of 2 runs gave no value: at tt vdd=5.0, the post of bench quiescent exited with 1: measure failed: rail unsettled: 0.278 mV/us over the window |
-| load_step_droop | pending | 6 of 8 runs gave no value: at tt vdd=4.0, the post of bench loadstep exited with 1: measure failed: before the step, rail unsettled: -1.081 mV/us over the window |
-| load_step_ringing | pending | 6 of 8 runs gave no value: at tt vdd=4.0, the post of bench loadstep exited with 1: measure failed: before the step, rail unsettled: -1.081 mV/us over the window |
-| loop_ripple | pending | 4 of 4 runs gave no value: at tt, the command of bench trim exited with 1: measure failed: rail unsettled: -0.730 mV/us over the window |
-| loop_phase_margin | pending | there is no [[bench]] named model yet |
-| am_rejection | pending | there is no [[bench]] named model yet |
-| startup_settle | pending | there is no [[bench]] named model yet |
-| startup_bias | pending | 4 of 4 runs gave no value: at tt iload=1m vdd=4.0, the post of bench startup exited with 1: measure failed: rail unsettled: -0.770 mV/us over the window |
-| startup_comparators | pending | 4 of 4 runs gave no value: at tt iload=1m vdd=4.0, the post of bench startup exited with 1: measure failed: rail unsettled: -0.770 mV/us over the window |
-| bias_startup | met | 0.0927 us (at most 5) at ss_hot tramp=1u; 8 values from 0 to 0.0927 |
-| model_agreement | pending | there is no [[bench]] named model yet |
-| swing_rejection | met | 23.848 dB (at least 20) at tt iload=5m vdd=4.3 |
-| trim_mc_low_full | pending | 6 of 8 runs gave no value: at tt sample 1, the command of bench trim_mc exited with 1: measure failed: rail unsettled: -1.017 mV/us over the window |
-| well_forward | pending | 2 of 4 runs gave no value: at ss_hot iload=5m vdd=4.0, the post of bench efficiency exited with 1: measure failed: rail unsettled: -34.355 mV/us over the window |
-| well_forward_5v | pending | 1 of 4 runs gave no value: at ss_hot iload=5m vdd=5.0, the post of bench reverse exited with 1: measure failed: rail unsettled: -51.031 mV/us over the window |
-| startup_overshoot_5v | pending | 4 of 4 runs gave no value: at tt iload=0.1m vdd=5.0, the post of bench startup exited with 1: measure failed: rail unsettled: -1.341 mV/us over the window |
-| bridge_passive_rail | pending | 2.4973 V (at least 2.5) at ss_hot vdd=4.0; 4 values from 2.4973 to 2.8217, 1 outside |
-| bridge_offstate | met | 0.142955 uA (at least -10, at most 10) at ss_hot vdd=5.0; 4 values from -0.025677 to 0.14295 |
-| conduction_rise | met | 5.55641 pC (at least 0) at ss_cold vdd=4.0; 4 values from 5.5564 to 19.209 |
-| comparator_threshold_most | met | -0.322379 V (at most -0.3) at ff_cold; 4 values from -0.36896 to -0.32238 |
-| comparator_threshold_least | met | 0.52847 V (at least 0.35, at most 0.6) at ff_cold; 4 values from 0.47261 to 0.52847 |
-| comparator_delay | pending | 3.68715 ns (at most 1.5) at ss_cold; 4 values from 3.5062 to 3.6871, 4 outside |
-| comparator_offset | met | 0.0897852 V (at least 0, at most 0.2) at ss_cold; 4 values from 0.089785 to 0.10697 |
-| amplifier_gain | met | 73.336 dB (at least 60) at ss_hot; 4 values from 73.336 to 78.548 |
-| amplifier_clamp_low | met | 0.67963 V (at least 0.6, at most 0.8) at ss_hot; 4 values from 0.67963 to 0.70269 |
-| amplifier_clamp_high | met | 2.8526 V (at least 2.8, at most 3) at ss_hot; 4 values from 2.8526 to 2.9393 |
-| amplifier_clamp_exit | met | 0.12439 us (at most 2) at ss_hot; 4 values from 0.089268 to 0.12439 |
-| amplifier_current | met | 24.082 uA (at most 25) at ff_cold; 4 values from 23.001 to 24.082 |
-| amplifier_low_supply | met | 0.52429 V (at most 0.8) at ff_cold; 4 values from 0.52288 to 0.52429 |
-| skip_offset | met | 2.9555 mV (at least 2, at most 6) at ss_cold; 4 values from 2.9555 to 3.8896 |
-| skip_delay | met | 62.407 ns (at most 75) at ss_hot; 4 values from 38.502 to 62.407 |
-| skip_low_supply | met | 2.4765e-08 V (at most 0.3) at ss_hot; 4 values from 5.0177e-09 to 2.4765e-08 |
-| skip_no_bias | met | 3.8137e-08 V (at most 0.3) at ss_hot; 4 values from 1.2118e-08 to 3.8137e-08 |
-| feedforward | met | 0.8641 (at least 0.8) at ff_cold; 4 values from 0.8641 to 0.8895 |
-| bias_ready_rise | met | 2.1219 V (at least 1.9, at most 2.3) at ss_hot; 4 values from 2.0926 to 2.1219 |
-| bias_ready_fall | met | 1.996 V (at least 1.9) at ff_cold; 4 values from 1.996 to 2.0234 |
-| bias_ready_pulses | met | 1 (at least 1, at most 1) at tt; 4 values from 1 to 1 |
-| bias_supply | met | 12.7304 uA (at most 15) at tt |
-| bias_low_rail | met | 1.1135 uA (at least 1) at ss_cold |
-| trim_monotonic | met | 0.39315 % (at least 0.2) at ss_hot; 4 values from 0.39315 to 0.39372 |
+| Row | Status | View | Figure (limit, worst corner, spread) |
+|---|---|---|---|
+| function_typical | met | extracted core, schematic ladder and bias | 3.31899 V (at least 3.2505, at most 3.3495) at tt iload=2.5m |
+| function_corners | pending | extracted core, schematic ladder and bias | 3 of 8 runs gave no value: at ss_hot iload=0.1m, the post of bench function exited with 1: measure failed: rail unsettled: 0.224 mV/us over the window |
+| vout_trimmed | pending | extracted core, schematic ladder and bias | 4 of 4 runs gave no value: at tt, the command of bench trim exited with 1: measure failed: rail unsettled: -0.730 mV/us over the window |
+| untrimmed_in_span | pending | extracted core, schematic ladder and bias | 6 of 8 runs gave no value: at tt sample 1, the command of bench trim_mc exited with 1: measure failed: rail unsettled: -1.017 mV/us over the window |
+| trim_step | met | extracted amplifier, schematic ladder | 0.39527 % (at most 0.4) at ss_cold; 4 values from 0.39509 to 0.39527 |
+| trim_span_down | met | extracted amplifier, schematic ladder | 6.10174 % (at least 6) at ss_hot; 4 values from 6.1017 to 6.1098 |
+| trim_span_up | met | extracted amplifier, schematic ladder | 6.09941 % (at least 6) at ss_hot; 4 values from 6.0994 to 6.1081 |
+| efficiency | pending | extracted core, schematic ladder and bias | 2 of 4 runs gave no value: at ss_hot iload=5m vdd=4.0, the post of bench efficiency exited with 1: measure failed: rail unsettled: -34.355 mV/us over the window |
+| reverse_charge | pending | extracted core, schematic ladder and bias | 1 of 4 runs gave no value: at ss_hot iload=5m vdd=5.0, the post of bench reverse exited with 1: measure failed: rail unsettled: -51.031 mV/us over the window |
+| reverse_charge_mismatch | met | extracted core, schematic ladder and bias | 2.79037 % (at most 5) at tt iload=5m vdd=5.0 sample 2; 8 values from 0.79028 to 2.7904 |
+| quiescent | pending | extracted core, schematic ladder and bias | 1 of 2 runs gave no value: at tt vdd=5.0, the post of bench quiescent exited with 1: measure failed: rail unsettled: 0.278 mV/us over the window |
+| load_step_droop | pending | extracted core, schematic ladder and bias | 6 of 8 runs gave no value: at tt vdd=4.0, the post of bench loadstep exited with 1: measure failed: before the step, rail unsettled: -1.081 mV/us over the window |
+| load_step_ringing | pending | extracted core, schematic ladder and bias | 6 of 8 runs gave no value: at tt vdd=4.0, the post of bench loadstep exited with 1: measure failed: before the step, rail unsettled: -1.081 mV/us over the window |
+| loop_ripple | pending | extracted core, schematic ladder and bias | 4 of 4 runs gave no value: at tt, the command of bench trim exited with 1: measure failed: rail unsettled: -0.730 mV/us over the window |
+| loop_phase_margin | pending | model (not built) | there is no [[bench]] named model yet |
+| am_rejection | pending | model (not built) | there is no [[bench]] named model yet |
+| startup_settle | pending | model (not built) | there is no [[bench]] named model yet |
+| startup_bias | pending | extracted core, schematic ladder and bias | 4 of 4 runs gave no value: at tt iload=1m vdd=4.0, the post of bench startup exited with 1: measure failed: rail unsettled: -0.770 mV/us over the window |
+| startup_comparators | pending | extracted core, schematic ladder and bias | 4 of 4 runs gave no value: at tt iload=1m vdd=4.0, the post of bench startup exited with 1: measure failed: rail unsettled: -0.770 mV/us over the window |
+| bias_startup | met | schematic | 0.0927 us (at most 5) at ss_hot tramp=1u; 8 values from 0 to 0.0927 |
+| model_agreement | pending | model (not built) | there is no [[bench]] named model yet |
+| swing_rejection | met | extracted core, schematic ladder and bias | 23.848 dB (at least 20) at tt iload=5m vdd=4.3 |
+| trim_mc_low_full | pending | extracted core, schematic ladder and bias | 6 of 8 runs gave no value: at tt sample 1, the command of bench trim_mc exited with 1: measure failed: rail unsettled: -1.017 mV/us over the window |
+| well_forward | pending | extracted core, schematic ladder and bias | 2 of 4 runs gave no value: at ss_hot iload=5m vdd=4.0, the post of bench efficiency exited with 1: measure failed: rail unsettled: -34.355 mV/us over the window |
+| well_forward_5v | pending | extracted core, schematic ladder and bias | 1 of 4 runs gave no value: at ss_hot iload=5m vdd=5.0, the post of bench reverse exited with 1: measure failed: rail unsettled: -51.031 mV/us over the window |
+| startup_overshoot_5v | pending | extracted core, schematic ladder and bias | 4 of 4 runs gave no value: at tt iload=0.1m vdd=5.0, the post of bench startup exited with 1: measure failed: rail unsettled: -1.341 mV/us over the window |
+| bridge_passive_rail | pending | extracted | 2.4973 V (at least 2.5) at ss_hot vdd=4.0; 4 values from 2.4973 to 2.8217, 1 outside |
+| bridge_offstate | met | extracted | 0.142955 uA (at least -10, at most 10) at ss_hot vdd=5.0; 4 values from -0.025677 to 0.14295 |
+| conduction_rise | met | extracted | 5.55641 pC (at least 0) at ss_cold vdd=4.0; 4 values from 5.5564 to 19.209 |
+| comparator_threshold_most | met | extracted | -0.322379 V (at most -0.3) at ff_cold; 4 values from -0.36896 to -0.32238 |
+| comparator_threshold_least | met | extracted | 0.52847 V (at least 0.35, at most 0.6) at ff_cold; 4 values from 0.47261 to 0.52847 |
+| comparator_delay | pending | extracted | 3.68715 ns (at most 1.5) at ss_cold; 4 values from 3.5062 to 3.6871, 4 outside |
+| comparator_offset | met | extracted | 0.0897852 V (at least 0, at most 0.2) at ss_cold; 4 values from 0.089785 to 0.10697 |
+| amplifier_gain | met | extracted | 73.336 dB (at least 60) at ss_hot; 4 values from 73.336 to 78.548 |
+| amplifier_clamp_low | met | extracted | 0.67963 V (at least 0.6, at most 0.8) at ss_hot; 4 values from 0.67963 to 0.70269 |
+| amplifier_clamp_high | met | extracted | 2.8526 V (at least 2.8, at most 3) at ss_hot; 4 values from 2.8526 to 2.9393 |
+| amplifier_clamp_exit | met | extracted | 0.12439 us (at most 2) at ss_hot; 4 values from 0.089268 to 0.12439 |
+| amplifier_current | met | extracted | 24.082 uA (at most 25) at ff_cold; 4 values from 23.001 to 24.082 |
+| amplifier_low_supply | met | extracted | 0.52429 V (at most 0.8) at ff_cold; 4 values from 0.52288 to 0.52429 |
+| skip_offset | met | extracted | 2.9555 mV (at least 2, at most 6) at ss_cold; 4 values from 2.9555 to 3.8896 |
+| skip_delay | met | extracted | 62.407 ns (at most 75) at ss_hot; 4 values from 38.502 to 62.407 |
+| skip_low_supply | met | extracted | 2.4765e-08 V (at most 0.3) at ss_hot; 4 values from 5.0177e-09 to 2.4765e-08 |
+| skip_no_bias | met | extracted | 3.8137e-08 V (at most 0.3) at ss_hot; 4 values from 1.2118e-08 to 3.8137e-08 |
+| feedforward | met | extracted amplifier, schematic ladder | 0.8641 (at least 0.8) at ff_cold; 4 values from 0.8641 to 0.8895 |
+| bias_ready_rise | met | schematic | 2.1219 V (at least 1.9, at most 2.3) at ss_hot; 4 values from 2.0926 to 2.1219 |
+| bias_ready_fall | met | schematic | 1.996 V (at least 1.9) at ff_cold; 4 values from 1.996 to 2.0234 |
+| bias_ready_pulses | met | schematic | 1 (at least 1, at most 1) at tt; 4 values from 1 to 1 |
+| bias_supply | met | schematic | 12.7304 uA (at most 15) at tt |
+| bias_low_rail | met | schematic | 1.1135 uA (at least 1) at ss_cold |
+| trim_monotonic | met | extracted amplifier, schematic ladder | 0.39315 % (at least 0.2) at ss_hot; 4 values from 0.39315 to 0.39372 |
 
 The drawn leaves have their own sign-offs: `signoff/rectreg_bridge.toml`,
 `signoff/rectreg_comparator.toml` (SIGNOFF PASS on its offset row, extracted)
