@@ -75,13 +75,13 @@ namespace eval comparator {
         MOD4   nfet  2     0.5   1   VSS      RDYB     ON       VSS
         MONP   pfet  2     0.5   1   VDD      ON       ONB      VDD
         MONN   nfet  1     0.5   1   VSS      ON       ONB      VSS
-        MOKP   pfet  0.5   4     1   VDD      ONB      ON       VDD
-        MOKN   nfet  0.5   4     1   VSS      ONB      ON       VSS
-        MB1P   pfet  0.5   2     1   VDD      ONB      d1       VDD
+        MOKP   pfet  0.5   1     1   VDD      ONB      ON       VDD
+        MOKN   nfet  0.5   1     1   VSS      ONB      ON       VSS
+        MB1P   pfet  0.5   0.5   1   VDD      ONB      d1       VDD
         MB1N   nfet  1     0.5   1   VSS      ONB      d1       VSS
         MB2P   pfet  1     0.5   1   VDD      d1       ONDB     VDD
         MB2N   nfet  1     0.5   1   VSS      d1       ONDB     VSS
-        MB3P   pfet  0.5   2     1   VDD      ONDB     d2       VDD
+        MB3P   pfet  0.5   1     1   VDD      ONDB     d2       VDD
         MB3N   nfet  1     0.5   1   VSS      ONDB     d2       VSS
         MB4P   pfet  1     0.5   1   VDD      d2       OND2B    VDD
         MB4N   nfet  1     0.5   1   VSS      d2       OND2B    VSS
@@ -90,8 +90,8 @@ namespace eval comparator {
         MSD    nfet  2     0.5   1   VSS      ONB      seen     VSS
         MSIP   pfet  1     0.5   1   VDD      seen     seenb    VDD
         MSIN   nfet  1     0.5   1   VSS      seen     seenb    VSS
-        MSEKP  pfet  0.5   4     1   VDD      seenb    seen     VDD
-        MSEKN  nfet  0.5   4     1   VSS      seenb    seen     VSS
+        MSEKP  pfet  0.5   1     1   VDD      seenb    seen     VDD
+        MSEKN  nfet  0.5   1     1   VSS      seenb    seen     VSS
         MTU1   pfet  2     0.5   1   VDD      ONDB     tu       VDD
         MTU2   pfet  2     0.5   1   tu       seenb    TA       VDD
         MTU3   pfet  2     0.5   1   VDD      OND2B    TA       VDD
@@ -167,7 +167,7 @@ namespace eval comparator {
     # and bottom plates and their side, all in um
     #  name  kind  size   nets
     variable passives {
-        RT    res   612    {VSS ts}
+        RT    res   720    {VSS ts}
         RGA   res   360    {NGA NG1}
         RGB   res   25.5   {NGB NG2}
         CIB   cap   22.4   {IBIAS VSS}
