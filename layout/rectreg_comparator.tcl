@@ -49,7 +49,7 @@ namespace eval comparator {
         MSKP   pfet  1     0.5   1   VDD      SKIP     SKIPB    VDD
         MSKN   nfet  1     0.5   1   VSS      SKIP     SKIPB    VSS
         MRAN   nfet  1     0.5   1   VSS      VIN      RN       VSS
-        MRAL   pfet  0.5   16    1   VDD      VSS      RN       VDD
+        MRAL   pfet  0.5   2     1   VDD      VIN      RN       VDD
         MRNP   pfet  1     0.5   1   VDD      RN       RNB      VDD
         MRNN   nfet  1     0.5   1   VSS      RN       RNB      VSS
         MAD1   nfet  2     0.5   1   am       RN       armb     VSS
