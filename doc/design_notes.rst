@@ -334,6 +334,91 @@ only transistors. On the comparator it stopped at the first poly resistor
 merge now passes resistor and MIM capacitor lines through as written, with a
 test case of its own.
 
+1.30 Latches left unresolved on the extracted comparator
+------------------------------------------------------------------------------
+
+On the extracted core the quiescent run at tt, 4.0 V drew 1090 uA, and the
+conduction bench (extracted, tt, rail held at 3.30 V) read -260.5 pC at the
+least-conduction step and -29.9 pC at the next, against +124.7 and
++182.8 pC on the schematic. The waveforms of the internal nodes of a pulse
+fired near the coil peak showed three faults. The blanking node ONDB followed
+ONB after 6 to 7 ns instead of 2 ns, because MB1P (0.5/2 um) charged CBL and
+16 fF of drawn wiring slowly. The on-latch sat near 2.0 V for more than 10 ns
+once the set path opened, because its keepers (0.5/4 um) were too weak to
+finish a marginal set. The drain-seen latch (keepers 0.5/4 um) fell back when
+ZD rose, so turn-off was armed only by the timeout, and up to 100 mA flowed
+back: -776 pC in one half-cycle. MB1P is now 0.5/0.5 um (2.5 ns blanking
+with CBL, extracted), MB3P 0.5/1 um (timeout about 3 ns after blanking) and
+the keepers of both latches 0.5/1 um. The conduction bench (extracted, four
+corners) then read -3.5 pC (tt), -46.2 (ss_cold), -84.1 (ss_hot) and
++0.04 pC (ff_cold) at the least-conduction step and 47.9 to 120.2 pC at the
+next, and conduction_rise stayed met. The comparator's sign-off (DRC, LVS,
+offset) passed with these sizes; the turn-off delay did not move (3.50 to
+3.68 ns extracted).
+
+1.31 Skip pulse that pays only its own gate charge
+------------------------------------------------------------------------------
+
+With the latches of section 1.30 the least-conduction pulse still carried
+little charge on the extracted core, because the 3.5 ns turn-off returns much
+of it. At no load the amplifier then sat at its least-conduction clamp
+(VCTRL 2.905 V) with the rail at 3.313 V, 2 mV under the level at which SKIP
+asserts, and both comparators fired in every half-cycle: each pulse brought
+about 33 pC, just what the macro drew per half-cycle, most of it the gate
+charge of that pulse. The rail never reached the skip level, and the
+quiescent run at tt, 4.0 V read 909 uA (RT at 660 um, below). Each fired
+pulse costs about 40 pC from VDD (the 5.0 V run draws 140 uA between pulses
+and the 4.0 V run 91 uA more at about 2.7 pulses per us), so a skip pulse
+must carry well over 40 pC for the skip regime to take over.
+
+RT sets the transconductor current at the least-conduction clamp and so the
+least-conduction threshold, without moving the most-conduction end. It was
+lengthened in three steps (comparator, conduction and quiescent benches,
+extracted):
+
+=======  ===================  ================================  ===============================
+RT (um)  threshold_least (V)  least charge, tt and ss_hot (pC)  quiescent, tt (uA)
+=======  ===================  ================================  ===============================
+612      0.474 to 0.530       -3.5 and -84.1                    1090 at 4.0 V, before 1.30
+660      0.422 to 0.479       51.0 and -6.1                     909 at 4.0 V; 5.0 V unsettled
+700      0.380 to 0.437       89.6 and 43.7                     241.0 at 4.0 V, 143.0 at 5.0 V
+720      0.360 to 0.418       102.9 and 57.4                    231.2 at 4.0 V; 5.0 V unsettled
+=======  ===================  ================================  ===============================
+
+The quiescent figure at 612 um predates the latch sizes of section 1.30;
+every other figure is taken with them.
+
+From 700 um on the macro skips at no load: about one pulse in ten
+half-cycles at 4.0 V, and at 5.0 V one decision admits a pulse from each
+comparator about every 12 us, with a rail step of about 18 mV. RT stays at
+720 um; the least-conduction threshold then keeps 10 mV above its 0.35 V
+floor at ss_hot. The 5.0 V run at 720 um is refused at 0.215 mV/us because
+its 16 us window spans only 1.3 periods of that 12 us cycle; the same
+waveform reads -0.016 mV/us over 20 us. The window was not changed.
+
+
+1.32 Comparators that never re-armed at ss and 125 C
+------------------------------------------------------------------------------
+
+In the clean-clone sign-off every whole-macro run at ss_hot was refused with
+the rail collapsing (-31 mV/us for function at 5 mA, -35 mV/us for
+efficiency, -51 mV/us for reverse), and the load sweep at 4.0 V and ss_hot
+collapsed at 5, 6, 7 and 8 mA, while the same function run on the schematic
+regulated at 3.3143 V. The internal nodes, read from an extraction with every
+track labelled (a scratch copy of the layout script, not committed), showed
+comparator 2 never firing and comparator 1 stopping after three pulses: the
+arm latch never flipped. Its arming path is gated by RN, the re-arm detector
+node, which MRAL (0.5/16 um, gate at VSS) pulled up at about 0.02 V/ns, so RN
+reached only 0.9 V in the 35 ns that VIN stays low, and ARMB fell to 1.6 V
+and came back. MRAL is now 0.5/2 um with its gate on VIN: it is off while VIN
+is high, so it draws only on the VIN edges, and it lifts RN within a few ns
+once VIN is low. MRAN still sets the trip near 0.8 V. With this change
+(extracted): function at ss_hot and 5 mA regulates (3.3106 V at 20 us, still
+settling at -0.52 mV/us), the quiescent run at tt and 4.0 V reads
+211.03 uA, the conduction bench at ss_hot reads 233.0 pC at most conduction
+instead of 204.0, and the comparator's rows and sign-off (DRC, LVS, offset)
+are unchanged.
+
 
 2 Unmet limits and their attempts
 ==============================================================================
@@ -372,15 +457,27 @@ Attempt 3, the same circuit on its extracted layout, read 0.58 to
 2.3 Quiescent current
 ------------------------------------------------------------------------------
 
-The quiescent row gives no figure, because at no load the rail still bleeds
-at 1.25 to 1.36 mV/us after 40 us. While bleeding, the macro draws about
-136 uA at 4.0 V and 125 uA at 5.0 V, inside the limit, but in regulation each
-comparator fires a short pulse in most half-cycles and adds about 95 uA of
-gate charge (section 1.7). Attempt 1 was the first cut, attempt 2 the
-200 fF blanking capacitor of section 1.7, withdrawn. Attempt 3, the skip
+In the first cut the quiescent row gave no figure, because at no load the
+rail still bled at 1.25 to 1.36 mV/us after 40 us. While bleeding, the macro
+drew about 136 uA at 4.0 V and 125 uA at 5.0 V, inside the limit, but in
+regulation each comparator fired a short pulse in most half-cycles and added
+about 95 uA of gate charge (section 1.7). Attempt 1 was the first cut,
+attempt 2 the 200 fF blanking capacitor of section 1.7, withdrawn. Attempt 3, the skip
 regime with the rebuilt comparator, read 170.5 uA at 4.0 V and 127 uA at
 5.0 V on the schematic. On the extracted final comparator the 4.0 V run
-reads 1093 uA and the 5.0 V run is unsettled; the cause is not traced yet.
+read 1093 uA and the 5.0 V run was unsettled. Attempt 4 resolved the
+comparator's latches and blanking (section 1.30); the quiescent run was not
+repeated with that change alone. Attempts 5 to 7 lowered the
+least-conduction threshold through RT (section 1.31): 909 uA at 660 um,
+241.0 uA (4.0 V) and 143.0 uA (5.0 V) at 700 um, and 231.2 uA (4.0 V) at
+720 um with the 5.0 V run refused as unsettled by its window (extracted, tt,
+signoff sim quiescent); the clean-clone sign-off of that tree read
+230.356 uA at 4.0 V and 143.03 uA at 5.0 V. Each fired pulse costs about
+40 pC from VDD, where the plan allowed about 4 pC (10 uA at one pulse in ten
+half-cycles). Attempt 8, the re-arm pull-up of section 1.32, which no longer
+draws while VIN is high, read 211.03 uA at 4.0 V; the 5.0 V run was refused
+at 0.399 mV/us over its 16 us window, which spans little more than one
+period of the no-load skip cycle at 5.0 V (section 1.31).
 
 2.4 Settling of the steady-state runs
 ------------------------------------------------------------------------------
@@ -435,3 +532,78 @@ both tolerances but the runs at 1e-3 did not finish within the session, so
 their comparison is not made; the key tolerance_study stays pending. The
 sign-off keeps reltol=2e-3; the run time at 1e-3 was not measured on the
 extracted core.
+
+4 Crossings
+==============================================================================
+
+`make crossings` runs the block benches (comparator, amplifier, ladder,
+biasstart, bridge, conduction) at four crossings of the specification's
+ranges from their schematics: ss at 125 C with 5.0 V (ss_hot_5v0), ff at
+125 C with 4.0 V (ff_hot_4v0), and tt at 4.5 V with resistors and MIM
+capacitors high (tt_passives_high) and low (tt_passives_low). The run on this
+tree, with the comparator of sections 1.30 to 1.32, took 10.2 min of wall
+time and 19.2 processor-minutes on 2 cores. Every row was met except two:
+
+==========================  ===================================  ======
+Row                         Figure over the crossings            Status
+==========================  ===================================  ======
+comparator_delay            2.64 to 2.80 ns (tt_passives_high)   missed
+comparator_offset           0.113 to 0.149 V                     met
+comparator_threshold_most   -0.387 to -0.332 V                   met
+comparator_threshold_least  0.357 to 0.419 V (tt_passives_high)  met
+conduction_rise             4.35 to 8.52 pC (ff_hot_4v0)         met
+amplifier_gain              73.4 to 77.6 dB                      met
+amplifier_clamp_low         0.680 to 0.702 V                     met
+amplifier_clamp_high        2.853 to 2.940 V                     met
+amplifier_clamp_exit        0.064 to 0.093 us                    met
+amplifier_current           23.18 to 24.48 uA                    met
+amplifier_low_supply        0.523 to 0.524 V                     met
+trim_step                   0.3950 to 0.3952 percent             met
+trim_span_down              6.097 to 6.108 percent               met
+trim_span_up                6.095 to 6.106 percent               met
+bias_startup                0 to 0.093 us                        met
+bias_ready_rise             2.043 to 2.190 V                     met
+bias_ready_fall             1.948 to 2.090 V                     met
+bias_ready_pulses           1                                    met
+bias_supply                 10.42 to 16.53 uA (tt_passives_low)  missed
+bias_low_rail               1.43 to 3.05 uA                      met
+bridge_passive_rail         2.588 to 3.124 V                     met
+bridge_offstate             -0.027 to 0.010 uA                   met
+==========================  ===================================  ======
+
+The delay is the pending comparator_delay row (section 2.1); the schematic
+figure rose by 0.1 to 0.2 ns with the stronger latch keepers of section 1.30.
+The bias current is listed as crossing_bias_supply (section 1.24). An
+earlier run on the comparator before sections 1.30 and 1.31 (20.5 min of
+wall time, 40.5 processor-minutes) missed the same two rows (2.46 to 2.72 ns
+and 16.53 uA) and met the rest, with threshold_least at 0.471 to 0.531 V.
+A run with sections 1.30 and 1.31 but before 1.32 gave the same figures
+except conduction_rise (2.08 to 10.02 pC) and bridge_offstate (-0.020 to
+0.019 uA).
+
+5 Largest load at 4.0 V and ss_hot
+==============================================================================
+
+`make headroom HEADROOM_CORNER=ss_hot` runs the function bench at 4.0 V and
+ss_hot with 5, 6, 7 and 8 mA on the extracted core (20 us each). It was run
+twice, as `signoff sim signoff/rectreg.toml function --corner ss_hot --at
+vdd=4.0 --at iload=5m,6m,7m,8m -j 4`, 3.3 min of wall time and 12.4
+processor-minutes for the second:
+
+=======  ===============================  ====================================
+Load     Before section 1.32              With section 1.32
+=======  ===============================  ====================================
+5 mA     collapsing, -31.1 mV/us          3.3106 V at 20 us, VCTRL 1.42 V,
+                                          refused at -0.52 mV/us
+6 mA     collapsing, -34.7 mV/us          3.2785 V at 20 us, at the
+                                          most-conduction clamp, rising
+                                          2.4 mV/us
+7 mA     collapsing, -37.6 mV/us          3.2133 V, at the clamp
+8 mA     collapsing, -40.0 mV/us          3.1476 V, at the clamp
+=======  ===============================  ====================================
+
+With section 1.32, 5 mA is the largest load that the loop regulates at
+ss_hot, with a slow tail still moving at 20 us (section 2.4). At 6 mA the
+rail stands within 1.5 percent of 3.30 V (3.2505 V) at the end of the run
+but the amplifier sits at its clamp and the rail has not settled, so 6 mA is
+not counted as held. 7 and 8 mA fall outside 1.5 percent.

@@ -365,3 +365,34 @@ was rebuilt. Each is also a note in the design notes.
      - Gate pulled low from the well while VIN is well above VDD, level
        shifter outputs held at W.
      - ``startup`` at every corner.
+   * - B9
+     - On the extracted comparator a pulse fired near the coil peak leaves
+       the on-latch near mid-rail for 10 ns, the drain-seen latch falls back
+       and the blanking takes 6 to 7 ns, so turn-off waits for the timeout
+       and up to 100 mA flows back.
+     - -260 pC per half-cycle at least conduction (tt, extracted); 1090 uA
+       at no load.
+     - Faster blanking rise (MB1P 0.5/0.5 um, MB3P 0.5/1 um) and keepers of
+       0.5/1 um in both latches (design notes, section 1.30).
+     - ``conduction`` at four corners on the extracted core,
+       ``conduction_rise``.
+   * - B10
+     - At no load the least-conduction pulse brings only the charge that
+       the macro spends per half-cycle, most of it that pulse's own gate
+       charge, so the rail settles under the skip level and both
+       comparators fire in every half-cycle. Each pulse costs about 40 pC
+       from VDD, ten times the plan's allowance.
+     - Quiescent current four times its limit.
+     - Least-conduction threshold lowered through RT to 0.36 to 0.42 V, so
+       a skip pulse carries about 0.1 nC (design notes, section 1.31). The
+       quiescent row still misses by 1.2 uA and stays pending.
+     - ``quiescent`` at tt, ``comparator_threshold_least``.
+   * - B11
+     - At ss and 125 C on the extracted layout the re-arm node rises only to
+       0.9 V while VIN is low, so the arm latch never flips and the
+       comparators stop firing.
+     - Rail collapse at ss_hot at every load.
+     - Re-arm pull-up gated by VIN (MRAL 0.5/2 um), off while VIN is high
+       (design notes, section 1.32).
+     - ``function``, ``efficiency`` and ``reverse`` at ss_hot, and the load
+       sweep at ss_hot (design notes, section 5).

@@ -41,10 +41,11 @@ proc startup::figures {path} {
 
     # Bias at 90 percent of its final value, for good, taken on the PMOS
     # that feeds comparator 1 from the bias cell (the drawn comparator's
-    # devices lose their names in extraction). Its drain current is negative.
-    # Comparator switching kicks the bias diode in every RF period, so the
-    # time is taken on means over whole periods.
-    set current [lmap value [measure::vector $data $bias] {expr {-$value}}]
+    # devices lose their names in extraction). ngspice gives the id of this
+    # PMOS as a positive current while it conducts. Comparator switching
+    # kicks the bias diode in every RF period, so the time is taken on means
+    # over whole periods.
+    set current [measure::vector $data $bias]
     set final_bias [measure::mean $time $current $start $stop]
     if {$final_bias <= 0} {
         error "the bias current ends at [format %.4g $final_bias] A"

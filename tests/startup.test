@@ -97,7 +97,7 @@ proc startup_run {name args} {
         v(xdut.ready) "\[rail \$t\] * \[pwl \$t {$ready}\]" \
         v(xdut.g1)    "\[gate \$t [dict get $options gate1]\]" \
         v(xdut.g2)    "\[gate \$t [dict get $options gate2]\]" \
-        $::bias       "-(\[pwl \$t {$bias}\] + [dict get $options kick] * sin(2 * 3.141592653589793 * \$t / \$::period))"]
+        $::bias       "\[pwl \$t {$bias}\] + [dict get $options kick] * sin(2 * 3.141592653589793 * \$t / \$::period)"]
     foreach dropped [dict get $options drop] {
         dict unset columns $dropped
     }
@@ -216,6 +216,10 @@ test startup-no-pulse {} -body {
 test startup-no-bias {} -body {
     startup::figures [startup_run no_bias bias {{0 0} {30 0}}]
 } -returnCodes error -match glob -result {the bias current ends at 0*}
+
+test startup-bias-sign {a bias current of the wrong sign is refused} -body {
+    startup::figures [startup_run bias_sign bias {{0 0} {5 -2e-6}}]
+} -returnCodes error -match glob -result {the bias current ends at -2e-06*}
 
 test startup-unsettled {a rail still climbing at the end is refused} -body {
     startup::figures [startup_run climbing extra {($t > 20e-6 ? 1e3 * ($t - 20e-6) : 0.0)}]
