@@ -420,6 +420,22 @@ instead of 204.0, and the comparator's rows and sign-off (DRC, LVS, offset)
 are unchanged.
 
 
+1.33 Start-up bias current taken with the wrong sign
+------------------------------------------------------------------------------
+
+Section 1.27 moved the start-up bench's bias probe onto the bias cell's
+output PMOS and turned the sign in the measure, on the belief that ngspice
+gives a conducting PMOS a negative drain current. No start-up run had settled
+until section 1.32, so the sign was never exercised. Once the 4.0 V, 1 mA
+runs settled, every one was refused with "the bias current ends at
+-2.002e-06 A": ngspice gives this device's id as +2.0 uA. The measure now
+takes the current as ngspice gives it, its test waveform carries a positive
+current, and a new test case refuses a current of the wrong sign. Run again
+on the clean-clone waveforms, the measure reads a bias time of 4.2 to 5.5 us
+and a first driven pulse at 6.0 to 9.1 us at tt, ss_hot and ff_cold; the
+ss_cold run stays unsettled.
+
+
 2 Unmet limits and their attempts
 ==============================================================================
 
@@ -477,7 +493,12 @@ signoff sim quiescent); the clean-clone sign-off of that tree read
 half-cycles). Attempt 8, the re-arm pull-up of section 1.32, which no longer
 draws while VIN is high, read 211.03 uA at 4.0 V; the 5.0 V run was refused
 at 0.399 mV/us over its 16 us window, which spans little more than one
-period of the no-load skip cycle at 5.0 V (section 1.31).
+period of the no-load skip cycle at 5.0 V (section 1.31). Two clean-clone
+runs of the CI script on that circuit read 210.5 and 211.8 uA at 4.0 V; at
+5.0 V the first read 134.1 uA and the second was refused at -0.513 mV/us,
+so the row has no figure in every run and stays pending. The next step is a
+run long enough for its window to hold several periods of the 5.0 V skip
+cycle, which costs processor time that CI does not have yet.
 
 2.4 Settling of the steady-state runs
 ------------------------------------------------------------------------------
