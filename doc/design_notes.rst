@@ -468,7 +468,9 @@ that slope (about 0.35 V) or a faster turn-off path is the next attempt.
 Attempt 2, the rebuilt comparator (schematic), read 0.16 to 2.3 percent.
 Attempt 3, the same circuit on its extracted layout, read 0.58 to
 4.19 percent before the last sizes and, with them, 0.94 percent at ff_cold,
-1.72 at tt and 5.87 at ss_cold, with ss_hot unsettled.
+1.72 at tt and 5.87 at ss_cold, with ss_hot unsettled. With the comparator of
+sections 1.30 to 1.32 the clean-clone runs read 0.88 to 1.70 percent at tt,
+ss_hot and ff_cold and 5.35 percent at ss_cold, which stays pending.
 
 2.3 Quiescent current
 ------------------------------------------------------------------------------
@@ -496,7 +498,8 @@ at 0.399 mV/us over its 16 us window, which spans little more than one
 period of the no-load skip cycle at 5.0 V (section 1.31). Two clean-clone
 runs of the CI script on that circuit read 210.5 and 211.8 uA at 4.0 V; at
 5.0 V the first read 134.1 uA and the second was refused at -0.513 mV/us,
-so the row has no figure in every run and stays pending. The next step is a
+and a third read 211.9 and 135.6 uA, so the row has no figure in every run
+and stays pending. The next step is a
 run long enough for its window to hold several periods of the 5.0 V skip
 cycle, which costs processor time that CI does not have yet.
 

@@ -7,8 +7,8 @@ rectifies and regulates. A common-gate comparator turns its pass device on
 when the coil terminal rises above the rail by a threshold, and off just
 before the current reverses. The error amplifier moves that threshold, so the
 conduction in each half-cycle sets the rail and no regulator dropout is paid.
-Until the rail is up, the pass devices are diode-connected and the bridge
-conducts passively.
+Until the rail is up, each pass gate is held about an NMOS threshold below VDD
+and the bridge conducts passively.
 
 The bridge, the comparator and the amplifier are drawn in Magic, checked (DRC,
 LVS) and extracted, and the whole-macro rows run on their extraction; the
@@ -28,18 +28,19 @@ unsettled at some corners (section 3 and `signoff/pending`).
   VSS ─┴──┴──                   ▲ VREF 1.2 V     bias ◄─────┘ (READY, IBIAS)
 ```
 
-The leaves are xschem schematics in `xschem/`, and the top level
-`spice/rectreg.spice` only wires them. The bridge, comparator and bias
-schematics are generated from device tables in `tools/cells/` by the scripts
-in `tools/` (`make schematics`), and each says so in its title; the ladder and
-amplifier schematics are edited directly.
+The leaves are xschem schematics in `xschem/`, drawn stage by stage in
+signal-flow order, and the top level `spice/rectreg.spice` only wires them.
+`make netlists` writes each leaf's netlist from its schematic with xschem.
+The bridge, the comparator and the amplifier are drawn by the Magic Tcl
+scripts in `layout/` (`make layout`, pictures in `doc/`), and `make extract`
+extracts them.
 
 | Leaf | Contents | MOS |
 |---|---|---|
-| rectreg_bridge | MP1, MP2 1200/0.5 um, MN1, MN2 600/0.5 um cross-coupled, two cross-coupled well switches per pass device | 8 |
-| rectreg_comparator | common-gate sense pair, threshold shift from VCTRL, re-arm detector, on-latch with 2 ns blanking, level shifters, driver between VSS and W, READY tie, well feed from VDD | 60 (two instances) |
-| rectreg_amplifier | folded cascode with a split PMOS input pair, series RC to VSS, output clamps | 45 |
-| rectreg_ladder | 330 kohm res_high_po divider, five binary trim segments with weighted PMOS bypass switches | 5 |
+| rectreg_bridge | MP1, MP2 1320/0.5 um pass devices, MN1, MN2 720/0.5 um cross-coupled low side, two cross-coupled well switches per pass device | 8 |
+| rectreg_comparator | common-gate turn-on and turn-off sense, threshold shift from VCTRL, arm latch sampling SKIP, on-latch, 2.5 ns blanking with drain-seen latch and timeout, level shifters, driver between VSS and W, well feeds, passive hold while READY is low | 142 (two instances) |
+| rectreg_amplifier | folded cascode with a common-centroid PMOS input pair, series RC to VSS, output clamps, skip branch of the same input pair | 59 |
+| rectreg_ladder | 330 kohm res_high_po divider, five binary trim segments with weighted PMOS bypass switches, feed-forward capacitor across the upper leg | 5 |
 | rectreg_bias | beta multiplier with start-up, three 2 uA outputs, READY detector with hysteresis | 28 |
 
 ## 2 Pins
@@ -60,51 +61,56 @@ comparators' reference inputs included, draws from VDD.
 
 ## 3 Results
 
-The table gives every row of `signoff/rectreg.toml` as the run
-`signoff run signoff/rectreg.toml -j 7` (build/full2, not committed) printed
-it on this tree; the column View says which netlists the figure comes from. The bridge, the comparator and the amplifier are
-simulated from their extracted layouts (capacitance only, fingers merged by
-`make extract`); the ladder and the bias from their schematics. Block rows
-name their cell. This run was not made on a clean clone, and `bash .ci/run`
-has not yet been run on a clean clone of this tree. "Unsettled" marks a run
-whose measure refused a rail still moving at the end; every row not met
-stands in `signoff/pending` with its figure and reason.
+The table gives every row of `signoff/rectreg.toml` as the clean-clone run of
+`bash .ci/run` printed it on this tree before its last edits to the documents
+and to `signoff/pending` (SIGNOFF OPEN, 30 of 50 rows met, 2394 s of wall
+time on 8 cores); the column View says which netlists the
+figure comes from. The bridge, the comparator and the amplifier are simulated
+from their extracted layouts (capacitance only, fingers merged by `make
+extract`); the ladder and the bias from their schematics. Block rows name
+their cell. "Unsettled" marks a run whose measure refused a rail still moving
+over its window; every row not met stands in `signoff/pending` with its
+figures and reason. Figures of whole-macro runs vary between clean clones by
+a few tenths of a percent, and runs near the 0.2 mV/us settling limit can
+pass in one clone and be refused in another (design notes, section 2.3).
+The quiescent row is met in this run but stays listed, because its 5.0 V run
+was refused as unsettled in the clean-clone run before it.
 
 | Row | Status | View | Figure (limit, worst corner, spread) |
 |---|---|---|---|
-| function_typical | met | extracted core, schematic ladder and bias | 3.31899 V (at least 3.2505, at most 3.3495) at tt iload=2.5m |
-| function_corners | pending | extracted core, schematic ladder and bias | 3 of 8 runs gave no value: at ss_hot iload=0.1m, the post of bench function exited with 1: measure failed: rail unsettled: 0.224 mV/us over the window |
-| vout_trimmed | pending | extracted core, schematic ladder and bias | 4 of 4 runs gave no value: at tt, the command of bench trim exited with 1: measure failed: rail unsettled: -0.730 mV/us over the window |
-| untrimmed_in_span | pending | extracted core, schematic ladder and bias | 6 of 8 runs gave no value: at tt sample 1, the command of bench trim_mc exited with 1: measure failed: rail unsettled: -1.017 mV/us over the window |
+| function_typical | met | extracted core, schematic ladder and bias | 3.31694 V (at least 3.2505, at most 3.3495) at tt iload=2.5m |
+| function_corners | pending | extracted core, schematic ladder and bias | 3 of 8 runs gave no value: at tt iload=0.1m, the post of bench function exited with 1: measure failed: rail unsettled: 0.275 mV/us over the window |
+| vout_trimmed | pending | extracted core, schematic ladder and bias | 4 of 4 runs gave no value: at tt, the command of bench trim exited with 1: measure failed: rail unsettled: 0.976 mV/us over the window |
+| untrimmed_in_span | pending | extracted core, schematic ladder and bias | 6 of 8 runs gave no value: at tt sample 1, the command of bench trim_mc exited with 1: measure failed: rail unsettled: -0.724 mV/us over the window |
 | trim_step | met | extracted amplifier, schematic ladder | 0.39527 % (at most 0.4) at ss_cold; 4 values from 0.39509 to 0.39527 |
 | trim_span_down | met | extracted amplifier, schematic ladder | 6.10174 % (at least 6) at ss_hot; 4 values from 6.1017 to 6.1098 |
 | trim_span_up | met | extracted amplifier, schematic ladder | 6.09941 % (at least 6) at ss_hot; 4 values from 6.0994 to 6.1081 |
-| efficiency | pending | extracted core, schematic ladder and bias | 2 of 4 runs gave no value: at ss_hot iload=5m vdd=4.0, the post of bench efficiency exited with 1: measure failed: rail unsettled: -34.355 mV/us over the window |
-| reverse_charge | pending | extracted core, schematic ladder and bias | 1 of 4 runs gave no value: at ss_hot iload=5m vdd=5.0, the post of bench reverse exited with 1: measure failed: rail unsettled: -51.031 mV/us over the window |
-| reverse_charge_mismatch | met | extracted core, schematic ladder and bias | 2.79037 % (at most 5) at tt iload=5m vdd=5.0 sample 2; 8 values from 0.79028 to 2.7904 |
-| quiescent | pending | extracted core, schematic ladder and bias | 1 of 2 runs gave no value: at tt vdd=5.0, the post of bench quiescent exited with 1: measure failed: rail unsettled: 0.278 mV/us over the window |
-| load_step_droop | pending | extracted core, schematic ladder and bias | 6 of 8 runs gave no value: at tt vdd=4.0, the post of bench loadstep exited with 1: measure failed: before the step, rail unsettled: -1.081 mV/us over the window |
-| load_step_ringing | pending | extracted core, schematic ladder and bias | 6 of 8 runs gave no value: at tt vdd=4.0, the post of bench loadstep exited with 1: measure failed: before the step, rail unsettled: -1.081 mV/us over the window |
-| loop_ripple | pending | extracted core, schematic ladder and bias | 4 of 4 runs gave no value: at tt, the command of bench trim exited with 1: measure failed: rail unsettled: -0.730 mV/us over the window |
+| efficiency | pending | extracted core, schematic ladder and bias | 2 of 4 runs gave no value: at tt iload=5m vdd=4.0, the post of bench efficiency exited with 1: measure failed: rail unsettled: 0.211 mV/us over the window |
+| reverse_charge | pending | extracted core, schematic ladder and bias | 5.32399 % (at most 5) at ss_cold iload=5m vdd=5.0; 4 values from 0.93803 to 5.324, 1 outside |
+| reverse_charge_mismatch | met | extracted core, schematic ladder and bias | 3.36243 % (at most 5) at tt iload=5m vdd=5.0 sample 1; 8 values from 1.8521 to 3.3624 |
+| quiescent | met, listed | extracted core, schematic ladder and bias | 211.911 uA (at most 230) at tt vdd=4.0; 2 values from 135.59 to 211.91 |
+| load_step_droop | pending | extracted core, schematic ladder and bias | 4 of 8 runs gave no value: at tt vdd=5.0, the post of bench loadstep exited with 1: measure failed: before the step, rail unsettled: 0.267 mV/us over the window |
+| load_step_ringing | pending | extracted core, schematic ladder and bias | 4 of 8 runs gave no value: at tt vdd=5.0, the post of bench loadstep exited with 1: measure failed: before the step, rail unsettled: 0.267 mV/us over the window |
+| loop_ripple | pending | extracted core, schematic ladder and bias | 4 of 4 runs gave no value: at tt, the command of bench trim exited with 1: measure failed: rail unsettled: 0.976 mV/us over the window |
 | loop_phase_margin | pending | model (not built) | there is no [[bench]] named model yet |
 | am_rejection | pending | model (not built) | there is no [[bench]] named model yet |
 | startup_settle | pending | model (not built) | there is no [[bench]] named model yet |
-| startup_bias | pending | extracted core, schematic ladder and bias | 4 of 4 runs gave no value: at tt iload=1m vdd=4.0, the post of bench startup exited with 1: measure failed: rail unsettled: -0.770 mV/us over the window |
-| startup_comparators | pending | extracted core, schematic ladder and bias | 4 of 4 runs gave no value: at tt iload=1m vdd=4.0, the post of bench startup exited with 1: measure failed: rail unsettled: -0.770 mV/us over the window |
+| startup_bias | pending | extracted core, schematic ladder and bias | 1 of 4 runs gave no value: at ss_cold iload=1m vdd=4.0, the post of bench startup exited with 1: measure failed: rail unsettled: -8.729 mV/us over the window |
+| startup_comparators | pending | extracted core, schematic ladder and bias | 1 of 4 runs gave no value: at ss_cold iload=1m vdd=4.0, the post of bench startup exited with 1: measure failed: rail unsettled: -8.729 mV/us over the window |
 | bias_startup | met | schematic | 0.0927 us (at most 5) at ss_hot tramp=1u; 8 values from 0 to 0.0927 |
 | model_agreement | pending | model (not built) | there is no [[bench]] named model yet |
-| swing_rejection | met | extracted core, schematic ladder and bias | 23.848 dB (at least 20) at tt iload=5m vdd=4.3 |
-| trim_mc_low_full | pending | extracted core, schematic ladder and bias | 6 of 8 runs gave no value: at tt sample 1, the command of bench trim_mc exited with 1: measure failed: rail unsettled: -1.017 mV/us over the window |
-| well_forward | pending | extracted core, schematic ladder and bias | 2 of 4 runs gave no value: at ss_hot iload=5m vdd=4.0, the post of bench efficiency exited with 1: measure failed: rail unsettled: -34.355 mV/us over the window |
-| well_forward_5v | pending | extracted core, schematic ladder and bias | 1 of 4 runs gave no value: at ss_hot iload=5m vdd=5.0, the post of bench reverse exited with 1: measure failed: rail unsettled: -51.031 mV/us over the window |
-| startup_overshoot_5v | pending | extracted core, schematic ladder and bias | 4 of 4 runs gave no value: at tt iload=0.1m vdd=5.0, the post of bench startup exited with 1: measure failed: rail unsettled: -1.341 mV/us over the window |
-| bridge_passive_rail | pending | extracted | 2.4973 V (at least 2.5) at ss_hot vdd=4.0; 4 values from 2.4973 to 2.8217, 1 outside |
-| bridge_offstate | met | extracted | 0.142955 uA (at least -10, at most 10) at ss_hot vdd=5.0; 4 values from -0.025677 to 0.14295 |
-| conduction_rise | met | extracted | 5.55641 pC (at least 0) at ss_cold vdd=4.0; 4 values from 5.5564 to 19.209 |
-| comparator_threshold_most | met | extracted | -0.322379 V (at most -0.3) at ff_cold; 4 values from -0.36896 to -0.32238 |
-| comparator_threshold_least | met | extracted | 0.52847 V (at least 0.35, at most 0.6) at ff_cold; 4 values from 0.47261 to 0.52847 |
-| comparator_delay | pending | extracted | 3.68715 ns (at most 1.5) at ss_cold; 4 values from 3.5062 to 3.6871, 4 outside |
-| comparator_offset | met | extracted | 0.0897852 V (at least 0, at most 0.2) at ss_cold; 4 values from 0.089785 to 0.10697 |
+| swing_rejection | met | extracted core, schematic ladder and bias | 25.9463 dB (at least 20) at tt iload=5m vdd=4.3 |
+| trim_mc_low_full | pending | extracted core, schematic ladder and bias | 6 of 8 runs gave no value: at tt sample 1, the command of bench trim_mc exited with 1: measure failed: rail unsettled: -0.724 mV/us over the window |
+| well_forward | pending | extracted core, schematic ladder and bias | 2 of 4 runs gave no value: at tt iload=5m vdd=4.0, the post of bench efficiency exited with 1: measure failed: rail unsettled: 0.211 mV/us over the window |
+| well_forward_5v | pending | extracted core, schematic ladder and bias | 0.392186 V (at most 0.3) at ss_cold iload=5m vdd=5.0; 4 values from 0.29784 to 0.39219, 3 outside |
+| startup_overshoot_5v | pending | extracted core, schematic ladder and bias | 2 of 4 runs gave no value: at tt iload=0.1m vdd=5.0, the post of bench startup exited with 1: measure failed: rail unsettled: -0.777 mV/us over the window |
+| bridge_passive_rail | pending | extracted | 2.49991 V (at least 2.5) at ss_hot vdd=4.0; 4 values from 2.4999 to 2.82, 1 outside |
+| bridge_offstate | met | extracted | 0.0248029 uA (at least -10, at most 10) at ff_cold vdd=5.0; 4 values from -0.01373 to 0.024803 |
+| conduction_rise | met | extracted | 7.37346 pC (at least 0) at ss_hot vdd=4.0; 4 values from 7.3735 to 13.924 |
+| comparator_threshold_most | met | extracted | -0.320954 V (at most -0.3) at ff_cold; 4 values from -0.37278 to -0.32095 |
+| comparator_threshold_least | met | extracted | 0.360496 V (at least 0.35, at most 0.6) at ss_hot; 4 values from 0.3605 to 0.41831 |
+| comparator_delay | pending | extracted | 3.68334 ns (at most 1.5) at ss_cold; 4 values from 3.5048 to 3.6833, 4 outside |
+| comparator_offset | met | extracted | 0.0900955 V (at least 0, at most 0.2) at ss_cold; 4 values from 0.090095 to 0.10731 |
 | amplifier_gain | met | extracted | 73.336 dB (at least 60) at ss_hot; 4 values from 73.336 to 78.548 |
 | amplifier_clamp_low | met | extracted | 0.67963 V (at least 0.6, at most 0.8) at ss_hot; 4 values from 0.67963 to 0.70269 |
 | amplifier_clamp_high | met | extracted | 2.8526 V (at least 2.8, at most 3) at ss_hot; 4 values from 2.8526 to 2.9393 |
@@ -129,15 +135,13 @@ and `signoff/rectreg_amplifier.toml`.
 
 ## 4 Cost of simulation
 
-The macro simulates 152 MOS devices in each comparator, 74 in the amplifier
-(both merged extractions), 8 in the bridge and the schematic ladder and bias.
-A whole-macro function run at tt, 4.5 V and 2.5 mA (14 us) took 156 s of
-processor time on the extracted core. The run `signoff run
-signoff/rectreg.toml -j 7` took 31.8 min of wall time and 216
-processor-minutes, over the 180 processor-minutes that CI may spend; this
-stands in `signoff/pending` as ci_processor_time. The comparator's own
-sign-off took 8.7 min of wall time and 16.6 processor-minutes with 2 cores.
-`bash .ci/run` prints its wall time and its processor time at the end.
+The macro simulates 142 MOS devices in each comparator and 50 in the
+amplifier (merged extractions), 8 in the bridge, and the schematic ladder and
+bias. The clean-clone run of `bash .ci/run` above took 2394 s of wall time
+and 279 processor-minutes on 8 cores, over the 180 processor-minutes that CI
+may spend; this stands in `signoff/pending` as ci_processor_time. Most of it
+is the sign-off of the whole macro. `bash .ci/run` prints its wall time and
+its processor time at the end.
 
 ## 5 Set-up
 
@@ -183,8 +187,7 @@ sets the code that moves it onto 3.30 V, verifies it and logs the residual.
 The four extremes then run at the corner's own temperature with that code, so
 drift after trim is seen.
 
-Every sign-off run uses `rshunt=1e12 reltol=2e-3`, for the reasons given in
-the design notes (section 1.6). With the amplifier's first compensation
-(500 kohm, 3 pF) the function bench at tt, 4.5 V and 2.5 mA read 3.30543 V
-with both relative tolerances, 1e-3 and 2e-3 (`signoff sim` of that bench,
-schematic). The comparison was not repeated with the present compensation.
+Every sign-off run uses `reltol=2e-3` and no node shunt; the design notes
+(sections 3.1 and 3.2) give the reasons and the comparison with 1e-3 that was
+made (function and efficiency at tt, schematic). The other whole-macro
+benches are not compared yet (`tolerance_study` in `signoff/pending`).
