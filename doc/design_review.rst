@@ -396,3 +396,11 @@ was rebuilt. Each is also a note in the design notes.
        (design notes, section 1.32).
      - ``function``, ``efficiency`` and ``reverse`` at ss_hot, and the load
        sweep at ss_hot (design notes, section 5).
+   * - B12
+     - The comparator schematic reads as placed by a program: every PMOS on
+       one row and every NMOS on another across all fourteen stages, and the
+       control lines in a bus channel under the drawing, so a reader cannot
+       follow a stage from its neighbours.
+     - The source of the largest leaf is hard to review.
+     - Redraw by hand, stage by stage in signal-flow order. Not done yet.
+     - Listed in the pending list as schematic_comparator.
