@@ -402,5 +402,11 @@ was rebuilt. Each is also a note in the design notes.
        control lines in a bus channel under the drawing, so a reader cannot
        follow a stage from its neighbours.
      - The source of the largest leaf is hard to review.
-     - Redraw by hand, stage by stage in signal-flow order. Not done yet.
-     - Listed in the pending list as schematic_comparator.
+     - Redrawn by hand in thirteen stages from bias to passive hold, each
+       with its own supply at the top and VSS at the bottom, stacks drawn
+       as stacks, latches and level shifters crossed, and labels kept for
+       pins, bias and control lines and four nets that would cross a
+       sub-block.
+     - The netlist of the redrawn sheet has the same 152 devices with the
+       same parameters and the same connectivity as before (compared device
+       by device), and the comparator's sign-off passes (DRC, LVS, offset).
