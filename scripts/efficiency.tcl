@@ -27,7 +27,7 @@ proc efficiency::figures {path} {
     # settled window
     lassign [measure::tail_window $time $window] start stop
     set level [expr {0.5 * [measure::mean $time $rail $start $stop]}]
-    measure::require_settled $time $rail [list $gate1 $gate2] $level $start $stop $min_pulses
+    lassign [measure::require_settled $time $rail [list $gate1 $gate2] $level $start $stop $min_pulses] start stop
 
     # power balance
     set load [measure::product $rail [measure::vector $data i(vload)]]

@@ -22,7 +22,7 @@ proc function::figures {path} {
 
     lassign [measure::tail_window $time $window] start stop
     set level [expr {0.5 * [measure::mean $time $rail $start $stop]}]
-    measure::require_settled $time $rail $gates $level $start $stop $min_pulses
+    lassign [measure::require_settled $time $rail $gates $level $start $stop $min_pulses] start stop
     set figures [dict create vout [measure::mean $time $rail $start $stop]]
     if {[dict exists $data v(xdut.vctrl)]} {
         dict set figures vctrl_v [measure::mean $time [measure::vector $data v(xdut.vctrl)] $start $stop]

@@ -8,6 +8,7 @@ namespace eval measure {
     # RF period and the settled-rail bound, in seconds and volts per second
     variable period    [expr {1.0 / 13.56e6}]
     variable max_slope 200.0
+    variable skip_gap  0.5e-6
 }
 
 # ==============================================================================
@@ -261,22 +262,89 @@ proc measure::gate_intervals {time gate level start stop} {
 # Steady state
 # ==============================================================================
 
-# Raise an error unless the rail is flat over the window and the window holds
-# at least min_pulses driven gate pulses in all.
-proc measure::require_settled {time rail gates level start stop min_pulses} {
-    variable max_slope
-    set slope [measure::slope $time $rail $start $stop]
-    if {abs($slope) >= $max_slope} {
-        error [format "rail unsettled: %.3f mV/us over the window" [expr {$slope * 1e-3}]]
+# Gate-on times of either gate that follow at least skip_gap with no
+# gate-on, between start and stop: the starts of skip-regime bursts.
+proc measure::burst_starts {time gates level start stop} {
+    variable skip_gap
+    set ons {}
+    foreach gate $gates {
+        lappend ons {*}[measure::gate_on_times $time $gate $level [lindex $time 0] $stop]
     }
+    set bursts {}
+    set previous ""
+    foreach t [lsort -real $ons] {
+        if {$previous ne "" && $t - $previous >= $skip_gap && $t >= $start} {
+            lappend bursts $t
+        }
+        set previous $t
+    }
+    return $bursts
+}
+
+# Raise an error unless the rail is flat over the window and the window holds
+# at least min_pulses driven gate pulses in all. Returns the window {start
+# stop} over which the run's means are to be taken.
+#
+# In the skip regime the rail is a sawtooth of several us, and a least-squares
+# slope over a window that cuts its cycles reads the sawtooth as a drift. There
+# the window is moved back to a burst start, at most reach before stop, the
+# drift is taken between the means of two equal spans a whole number of cycles
+# apart, and the returned window holds whole cycles.
+proc measure::require_settled {time rail gates level start stop min_pulses {reach ""}} {
+    variable max_slope
+    if {$reach eq ""} {
+        set reach [expr {2.0 * ($stop - $start)}]
+    }
+    set earliest [expr {max([lindex $time 0], $stop - $reach)}]
+    set bursts [measure::burst_starts $time $gates $level $earliest $stop]
+
+    # first burst of the window
+    set first ""
+    foreach t $bursts {
+        if {$t <= $start || $first eq ""} {
+            set first $t
+        }
+    }
+    set cycles {}
+    foreach t $bursts {
+        if {$first ne "" && $t >= $first} {
+            lappend cycles $t
+        }
+    }
+
+    if {[llength $cycles] >= 2} {
+        set count [llength $cycles]
+        set half [expr {$first + 0.5 * ($stop - $first)}]
+        set j 1
+        for {set i 2} {$i < $count} {incr i} {
+            if {[lindex $cycles $i] <= $half} {
+                set j $i
+            }
+        }
+        set shift [expr {[lindex $cycles $j] - $first}]
+        set span [expr {min($shift, $stop - [lindex $cycles $j])}]
+        set early [measure::mean $time $rail $first [expr {$first + $span}]]
+        set late [measure::mean $time $rail [lindex $cycles $j] [expr {[lindex $cycles $j] + $span}]]
+        set slope [expr {($late - $early) / $shift}]
+        set window [list $first [lindex $cycles end]]
+        set where "over [expr {$count - 1}] skip cycles"
+    } else {
+        set slope [measure::slope $time $rail $start $stop]
+        set window [list $start $stop]
+        set where "over the window"
+    }
+    if {abs($slope) >= $max_slope} {
+        error [format "rail unsettled: %.3f mV/us %s" [expr {$slope * 1e-3}] $where]
+    }
+
     set pulses 0
     foreach gate $gates {
-        incr pulses [llength [measure::gate_on_times $time $gate $level $start $stop]]
+        incr pulses [llength [measure::gate_on_times $time $gate $level [lindex $window 0] $stop]]
     }
     if {$pulses < $min_pulses} {
         error "only $pulses gate pulses in the window, $min_pulses needed"
     }
-    return $slope
+    return $window
 }
 
 # Largest forward bias of any p+ diffusion over its n-well in the window, 0

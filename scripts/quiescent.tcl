@@ -24,7 +24,7 @@ proc quiescent::figures {path} {
 
     lassign [measure::tail_window $time $window] start stop
     set level [expr {0.5 * [measure::mean $time $rail $start $stop]}]
-    measure::require_settled $time $rail $gates $level $start $stop $min_pulses
+    lassign [measure::require_settled $time $rail $gates $level $start $stop $min_pulses] start stop
     return [dict create iq_ua [expr {1e6 * [measure::mean $time [measure::vector $data i(vdd)] $start $stop]}]]
 }
 

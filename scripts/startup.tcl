@@ -6,11 +6,13 @@ source [file join [file dirname [info script]] measure.tcl]
 
 # The final rail is the mean of the last 2 us. Its slope is checked over the
 # last 10 us, because the ripple of skipped pulses makes a 2 us slope noisy.
-# At 5.0 V and 0.1 mA a pulse carries about 1 nC, so the loop fires only
-# once in 5 to 10 us, and one pulse in the window shows it regulating.
+# At 5.0 V and 0.1 mA a skip cycle lasts about 13 us, so one pulse in the
+# window shows it regulating, and the window may reach back 24 us to hold a
+# whole cycle.
 namespace eval startup {
     variable final_window   2e-6
     variable settled_window 10e-6
+    variable settled_reach  24e-6
     variable min_pulses     1
     variable bias           {@m.xdut.xbias.xm14.msky130_fd_pr__pfet_g5v0d10v5[id]}
 }
@@ -18,6 +20,7 @@ namespace eval startup {
 proc startup::figures {path} {
     variable final_window
     variable settled_window
+    variable settled_reach
     variable min_pulses
     variable bias
     set data [measure::load $path [list v(rail) v(xdut.ready) v(xdut.g1) v(xdut.g2) $bias]]
@@ -37,7 +40,7 @@ proc startup::figures {path} {
     lassign [measure::tail_window $time $final_window] start stop
     set final [measure::mean $time $rail $start $stop]
     lassign [measure::tail_window $time $settled_window] from to
-    measure::require_settled $time $rail [list $gate1 $gate2] [expr {0.5 * $final}] $from $to $min_pulses
+    measure::require_settled $time $rail [list $gate1 $gate2] [expr {0.5 * $final}] $from $to $min_pulses $settled_reach
 
     # Bias at 90 percent of its final value, for good, taken on the PMOS
     # that feeds comparator 1 from the bias cell (the drawn comparator's

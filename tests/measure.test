@@ -129,4 +129,61 @@ test settled-no-pulses {a flat rail with no driven pulse is refused} -body {
     measure::require_settled [dict get $data time] [dict get $data v(rail)] [list [dict get $data v(g)]] 1.65 1e-6 4e-6 3
 } -returnCodes error -match glob -result {only 0 gate pulses*}
 
+# Skip regime: a burst of three driven periods every cycle, after which the
+# rail bleeds down by 8 mV until the next burst.
+proc skip_gate {t cycle} {
+    if {fmod($t - 0.3e-6, $cycle) < 3 * $waves::period && $t >= 0.3e-6} {
+        return [waves::gate $t]
+    }
+    return 3.3
+}
+
+proc skip_rail {t cycle drift} {
+    set phase [expr {fmod($t - 0.3e-6 + $cycle, $cycle) / $cycle}]
+    expr {3.3 + 0.008 * (1.0 - $phase) + $drift * $t}
+}
+
+test bursts-skip {a burst after a long gap is a skip burst, its pulses are not} -body {
+    set path [waves::write [file join $folder skip.txt] {v(g)} {{[skip_gate $t 4e-6]}} 20e-6 20]
+    set data [measure::load $path]
+    set bursts [measure::burst_starts [dict get $data time] [list [dict get $data v(g)]] 1.65 0 20e-6]
+    set cycles {}
+    foreach t $bursts {
+        lappend cycles [expr {round(($t - 0.3e-6) / 4e-6)}]
+    }
+    set cycles
+} -result {1 2 3 4}
+
+test bursts-continuous {pulses in every period make no skip burst} -body {
+    set path [waves::write [file join $folder flat.txt] {v(g)} {{[waves::gate $t]}} 4e-6]
+    set data [measure::load $path]
+    measure::burst_starts [dict get $data time] [list [dict get $data v(g)]] 1.65 0 4e-6
+} -result {}
+
+test settled-skip {a steady sawtooth of 4 us cycles is settled over an 8 us window} -body {
+    set path [waves::write [file join $folder sawtooth.txt] {v(rail) v(g)} {{[skip_rail $t 4e-6 0.0]} {[skip_gate $t 4e-6]}} 20e-6 20]
+    set data [measure::load $path]
+    set time [dict get $data time]
+    set rail [dict get $data v(rail)]
+    set plain [measure::slope $time $rail 12e-6 20e-6]
+    lassign [measure::require_settled $time $rail [list [dict get $data v(g)]] 1.65 12e-6 20e-6 2] start stop
+    list [expr {abs($plain) >= $measure::max_slope}] \
+        [near [expr {($start - 0.3e-6) / 4e-6}] 2 0.01] [near [expr {($stop - $start) / 4e-6}] 2 0.01] \
+        [near [measure::mean $time $rail $start $stop] 3.304 1e-4]
+} -result {1 1 1 1}
+
+foreach {name slope} {rising 1e3 falling -1e3} {
+    test settled-skip-$name "a sawtooth on a $name rail of 1 mV/us is refused" -body {
+        set path [waves::write [file join $folder sawtooth.txt] {v(rail) v(g)} [list "\[skip_rail \$t 4e-6 $slope\]" {[skip_gate $t 4e-6]}] 20e-6 20]
+        set data [measure::load $path]
+        measure::require_settled [dict get $data time] [dict get $data v(rail)] [list [dict get $data v(g)]] 1.65 12e-6 20e-6 2
+    } -returnCodes error -match glob -result {rail unsettled: [-0-9]*.* mV/us over * skip cycles}
+}
+
+test settled-skip-long-cycle {a cycle longer than the reach falls back to the plain slope} -body {
+    set path [waves::write [file join $folder sawtooth.txt] {v(rail) v(g)} {{[skip_rail $t 12e-6 0.0]} {[skip_gate $t 12e-6]}} 20e-6 20]
+    set data [measure::load $path]
+    measure::require_settled [dict get $data time] [dict get $data v(rail)] [list [dict get $data v(g)]] 1.65 16e-6 20e-6 2
+} -returnCodes error -match glob -result {rail unsettled: * over the window}
+
 cleanupTests
