@@ -36,8 +36,8 @@ namespace eval comparator {
         MR1    pfet  2     0.5   1   VOUT     NG1      NG1      VOUT
         MA     pfet  8     0.5   4   VIN      NGA      za       VIN
         MCA    nfet  4     0.5   1   XA       VDD      za       VSS
-        MXAP   pfet  1     0.5   1   VDD      XA       XAB      VDD
-        MXAN   nfet  2     0.5   1   VSS      XA       XAB      VSS
+        MXAP   pfet  1     2     1   VDD      XA       XAB      VDD
+        MXAN   nfet  8     0.5   2   VSS      XA       XAB      VSS
         MR2    pfet  2     0.5   1   VOUT     NG2      NG2      VOUT
         MB     pfet  40    0.5   20  VIN      NGB      ZB       W
         MZP    pfet  6     0.5   1   W        ZB       ZD       W
@@ -167,7 +167,7 @@ namespace eval comparator {
     # and bottom plates and their side, all in um
     #  name  kind  size   nets
     variable passives {
-        RT    res   720    {VSS ts}
+        RT    res   705    {VSS ts}
         RGA   res   360    {NGA NG1}
         RGB   res   25.5   {NGB NG2}
         CIB   cap   22.4   {IBIAS VSS}
