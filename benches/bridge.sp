@@ -8,12 +8,12 @@
 *            below the rail; the rail carries a 3.3 V / 1 mA resistor
 *   held     READY high and SKIP high, so no comparator arms and each pass
 *            gate is held at its well; the rail is held at 3.3 V
-* The passive rail starts at 2.4 V and rises toward its settled level.
+* The passive rail starts at 2.45 V and rises toward its settled level.
 
 .include $ROOT/benches/fixture.spice
 
 .param iload  = 1m
-.param vstart = 2.4
+.param vstart = 2.45
 
 * passive start
 Xcoilp   AC1P AC2P coil voc={vdd}

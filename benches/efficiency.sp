@@ -8,7 +8,7 @@
 
 .param iload        = 5m
 .param code         = 16
-.param vstart       = {0.985 * 3.3}
+.param vstart       = 3.3
 .param vpreset      = {preset(vdd, iload)}
 
 * coil and macro
@@ -22,15 +22,17 @@ Vout     RAIL     VOUTP    0
 Vdd      RAIL     VDDP     0
 Xcap     RAIL     0        railcap vinit={vstart}
 Vload    RAIL     LOAD     0
-Iload    LOAD     0        {iload}
+Iload    LOAD     0        pwl(0 0 1u 0 2u {iload})
 
 * reference and trim
 Xref     VREF     0        reference
 Xtrim    TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 RAIL 0 trimcode code={code}
 
-* Start 1.5 percent low with the loop and its compensation node preset near
-* their settled level at tt, because the bridge cannot pull the rail down.
-.ic v(RAIL)={vstart} v(xdut.vctrl)={vpreset} v(xdut.xamp.rcm)={vpreset}
+* Start at the nominal rail with FB, the loop and its compensation node
+* preset near their settled levels at tt. The bridge cannot pull the rail
+* down, and the load waits 1 us while the bias and READY start, so that the
+* rail does not sag and wind the loop onto its clamp.
+.ic v(RAIL)={vstart} v(xdut.fb)={vstart * 1.2 / 3.3} v(xdut.vctrl)={vpreset} v(xdut.xamp.rcm)={vpreset}
 
 * Damp the trapezoidal rule slightly, because the pin currents otherwise ring
 * from one time point to the next and can stall the time step.

@@ -10,7 +10,7 @@
 .param swing        = 0.3
 .param fam          = 100k
 .param code         = 16
-.param vstart       = {0.985 * 3.3}
+.param vstart       = 3.3
 .param vpreset      = {preset(4.3, iload)}
 
 * coil swinging by 0.3 V either side of vdd, and the macro
@@ -24,15 +24,17 @@ Vout     RAIL     VOUTP    0
 Vdd      RAIL     VDDP     0
 Xcap     RAIL     0        railcap vinit={vstart}
 Vload    RAIL     LOAD     0
-Iload    LOAD     0        {iload}
+Iload    LOAD     0        pwl(0 0 1u 0 2u {iload})
 
 * reference and trim
 Xref     VREF     0        reference
 Xtrim    TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 RAIL 0 trimcode code={code}
 
-* Start 1.5 percent low with the loop and its compensation node preset near
-* their settled level at tt, because the bridge cannot pull the rail down.
-.ic v(RAIL)={vstart} v(xdut.vctrl)={vpreset} v(xdut.xamp.rcm)={vpreset}
+* Start at the nominal rail with FB, the loop and its compensation node
+* preset near their settled levels at tt. The bridge cannot pull the rail
+* down, and the load waits 1 us while the bias and READY start, so that the
+* rail does not sag and wind the loop onto its clamp.
+.ic v(RAIL)={vstart} v(xdut.fb)={vstart * 1.2 / 3.3} v(xdut.vctrl)={vpreset} v(xdut.xamp.rcm)={vpreset}
 
 * Damp the trapezoidal rule slightly, because the pin currents otherwise ring
 * from one time point to the next and can stall the time step.

@@ -436,6 +436,94 @@ and a first driven pulse at 6.0 to 9.1 us at tt, ss_hot and ff_cold; the
 ss_cold run stays unsettled.
 
 
+1.34 Skip cycles read as a drift
+------------------------------------------------------------------------------
+
+At light load the rail is a sawtooth. A burst of pulses lifts it and it bleeds
+until the next skip decision, every 4 to 5 us at 0.1 mA and every 14 us at
+5.0 V with no load, with 8 to 18 mV from peak to trough. The settling test
+took a least-squares slope over a fixed window, which reads a sawtooth cut
+at an arbitrary phase as a drift of up to a quarter of its bleed rate. A
+synthetic 4 us sawtooth of 8 mV read -0.29 to +0.24 mV/us over 8 us windows
+of different phase, against the 0.2 mV/us bound. This is why the function runs
+at 0.1 mA and the quiescent run at 5.0 V passed in one clean-clone run and
+were refused in the next. A burst is now a gate pulse after at least 0.5 us
+without one. Where the window holds at least two burst starts, it is moved
+back to a burst start (at most twice its own length before the end of the
+run), the drift is the difference between the means of two equal spans a
+whole number of skip cycles apart, and the mean figures are taken over whole
+cycles. Elsewhere the least-squares slope stands as before, and the bound is
+unchanged. Test cases: a steady sawtooth is settled and its mean is exact, the
+same sawtooth on a 1 mV/us ramp is refused in both directions, and a cycle
+longer than the reach falls back to the slope. Read again on the clean-clone
+waveforms of the last sign-off, the function runs at 0.1 mA read 3.3057 to
+3.3196 V at every corner and the quiescent run 215.7 uA at 4.0 V and
+134.3 uA at 5.0 V, where two of those runs had been refused.
+
+1.35 Comparators silent after READY at ss_cold
+------------------------------------------------------------------------------
+
+The start-up run at ss_cold (4.0 V, 1 mA, empty rail, extracted core) never
+started. The passive rail reached 2.17 V, READY rose, four late pulses fired
+and then no pass gate was driven again. The rail decayed at the load current
+to READY's falling level, READY fell, and the cycle repeated. Earlier
+sign-offs reported this run only as unsettled. The schematic comparator
+started in the same run, so every extracted node was matched to its
+schematic name and saved. The turn-on sense node XA can rise only to VDD less
+the gate-source voltage of its cascode MCA, about 1.0 V at a 2.1 V rail, and
+the inverter MXAP/MXAN that follows it just switched there (XAB 1.49 V at
+VDD 2.0 V and 0.16 V at 2.1 V, ss_cold). The drawn XAB net carries 41 fF,
+21 fF of it coupled to nodes that rise with the coil, so the coil edge kicked
+XAB above VDD and it took 18 ns to fall. The on-latch then set with the coil
+terminal already under the rail, each pulse ran backwards until the timeout
+and took 20 to 30 mV from the rail, and after four of them XA no longer
+reached the trip point. MXAN is now 8/0.5 um in two fingers and MXAP 1/2 um.
+With XA held 1.09 V under the rail, XAB now reads 0.013 V at a 1.9 V rail
+(DC, ss_cold), and it falls within a few ns after the coil edge. The change lowered the least-conduction threshold by 7
+to 13 mV (0.347 V at ss_hot against the 0.35 V floor), so RT was shortened
+from 720 to 705 um. With both changes (extracted, comparator bench): the
+threshold is -0.383 to -0.329 V at the most-conduction clamp and 0.362 to
+0.425 V at the least-conduction clamp, the offset 0.090 to 0.107 V, the
+delay 3.50 to 3.68 ns as before, and conduction_rise at least 6.17 pC. The
+comparator's sign-off passes (DRC, LVS, offset). The start-up run at ss_cold
+now fires its first driven pulse at 7.40 us, 15 ns after READY at a 2.17 V
+rail, and the rail is within 1 percent at 14.7 us (signoff sim startup,
+ss_cold, extracted).
+
+1.36 Integrator too slow where the bridge output is stiff
+------------------------------------------------------------------------------
+
+At 4.0 V and 5 mA the rail hardly depends on VCTRL near the set point,
+because the bridge then works near the coil's own peak. In a 40 us
+efficiency run at tt (extracted) VCTRL walked from 1.0 to 2.08 V between 5
+and 20 us at about 0.1 V/us while the rail stood 10 mV above its final
+3.305 V, and the loop is then only as fast as its integrator (gm over Cc
+with 4 mV at FB). Each steady-state run made the walk from the start,
+because the rail started 1.5 percent low and sagged by another 50 to 95 mV
+while the bias and READY started from zero, which wound the amplifier onto
+its most-conduction clamp. Two changes were made:
+
+* The benches start the rail at 3.30 V with FB and the loop preset, and
+  hold the load off for the first microsecond while the bias and READY start,
+  then ramp it in over 1 us. With the old compensation the tt efficiency run
+  was then flat within 1 mV from 4 us on (80.26 percent), but at ss_cold,
+  ss_hot and ff_cold, where the settled VCTRL lies 0.3 to 0.7 V from the
+  preset, the walk remained and the runs were refused at 0.37 to 0.84 mV/us.
+* Cc is now 0.5 pF (15.6 x 15.6 um) and Rc 1.73 Mohm (1777 um), so the
+  integrator is three times faster and the proportional gain gm Rc rises
+  from 45 to 78, which keeps the ratio of the zero to the loop's crossover
+  where the rail is a soft integrator. With this compensation and
+  the new start the worst runs settled: efficiency at ss_cold 79.90 percent
+  and function at ss_hot and 5 mA 3.3051 V (trial runs with Rc and Cc edited
+  in the extracted netlist). The amplifier's sign-off passes with the new
+  layout (DRC, LVS, gain).
+
+At ss_hot and 4.0 V the rail still sags by about 55 mV before READY rises,
+because with READY low the held pass gates leak from the rail into the coil,
+and the loop recovers at the small margin of conduction that this corner
+has. Function and efficiency at ss_hot, 4.0 V and 5 mA are still refused
+(section 2.4).
+
 2 Unmet limits and their attempts
 ==============================================================================
 
@@ -470,7 +558,16 @@ Attempt 3, the same circuit on its extracted layout, read 0.58 to
 4.19 percent before the last sizes and, with them, 0.94 percent at ff_cold,
 1.72 at tt and 5.87 at ss_cold, with ss_hot unsettled. With the comparator of
 sections 1.30 to 1.32 the clean-clone runs read 0.88 to 1.70 percent at tt,
-ss_hot and ff_cold and 5.35 percent at ss_cold, which stays pending.
+ss_hot and ff_cold and 5.35 percent at ss_cold, which stays pending. With
+the comparator of section 1.35 and the compensation of section 1.36 the
+ss_cold run reads 5.49 percent. Attempt 4 raised the turn-off offset by
+lengthening RGB from 25.5 to 38 um (about 0.15 V), edited in the extracted
+netlist: ss_cold read 3.80 percent. It was not adopted. In the comparator
+bench's hold case (45 mA from rail + 0.5 V through 10 ohm) the pass device's
+drain then stays under the offset, so the drain-seen latch never sets and the
+pulse ends at the timeout, and every pulse of less current would do the same.
+The conduction, quiescent and skip-mode runs would all have to be redone with
+that change.
 
 2.3 Quiescent current
 ------------------------------------------------------------------------------
@@ -499,9 +596,10 @@ period of the no-load skip cycle at 5.0 V (section 1.31). Two clean-clone
 runs of the CI script on that circuit read 210.5 and 211.8 uA at 4.0 V; at
 5.0 V the first read 134.1 uA and the second was refused at -0.513 mV/us,
 and a third read 211.9 and 135.6 uA, so the row has no figure in every run
-and stays pending. The next step is a
-run long enough for its window to hold several periods of the 5.0 V skip
-cycle, which costs processor time that CI does not have yet.
+and stays pending. Attempt 9 took the settling test over whole skip cycles
+(section 1.34) and, with the comparator of section 1.35 and the compensation
+of section 1.36, read 192.4 uA at 4.0 V and 125.4 uA at 5.0 V, both settled
+(signoff sim quiescent, tt, extracted).
 
 2.4 Settling of the steady-state runs
 ------------------------------------------------------------------------------
@@ -509,8 +607,24 @@ cycle, which costs processor time that CI does not have yet.
 Function at ss_cold, the light-load trim extremes, efficiency at ss_hot and
 three load-step runs are refused as unsettled. Attempt 1 was the first
 compensation with 14 us runs, attempt 2 the three compensations and the
-longer runs of section 1.8. The loop still needs more than 20 to 40 us to
-recover from the 3 percent start at these corners.
+longer runs of section 1.8. The loop still needed more than 20 to 40 us to
+recover from the 3 percent start at these corners. Attempt 3 took the
+settling test over whole skip cycles (section 1.34), which settled every
+function run at 0.1 mA. Attempt 4 is the start at 3.30 V with the load held
+off for 1 us and the faster integrator of section 1.36. With it (signoff sim,
+extracted, before the clean-clone run) every function run settles at
+3.3050 to 3.3222 V except ss_hot at 4.0 V and 5 mA (0.48 mV/us), efficiency
+reads 79.72 to 82.00 percent at tt, ss_cold and ff_cold with ss_hot refused
+(-0.56 mV/us), and the load-step runs at tt and ss_cold settle before and
+after the step. At ss_hot and 4.0 V the rail sags before READY rises and the
+loop recovers on a small conduction margin (section 1.36). The load-step run
+at ss_hot and 5.0 V ends with a ripple of about 15 mV and 2.7 us under
+pulses every fourth RF period, with no gap long enough to mark a skip burst,
+and is refused at 0.52 mV/us. A second cycle detector, which cut the rail
+where its means over RF periods rose through their mean, was tried and
+withdrawn: it cut the 5.0 V, 5 mA rails into cycles of about 0.6 us set by
+the pulse pattern and refused the load-step run at tt and 5.0 V
+(0.211 mV/us), which the slope passes.
 
 2.5 Ripple after trim
 ------------------------------------------------------------------------------
@@ -518,6 +632,34 @@ recover from the 3 percent start at these corners.
 At ff_cold, 5.0 V and 5 mA the rail ripples by 22.1 mV against 20 mV, with
 the loop firing in bursts of about 12 pulses every 0.8 us. Attempt 1 is the
 first cut; the loop has not been tuned against this row yet.
+
+2.6 Passive rail at ss_hot
+------------------------------------------------------------------------------
+
+The bridge bench runs the bridge and both comparators with READY low on the
+coil at 4.0 V and a 3.3 kohm load, and reads the rail over the last 1 us of
+an 8 us run as a lower bound of its settled level, which holds while the
+rail still rises. Attempt 1 was the first cut, whose gates were tied to VDD
+(2.10 V at 1 mA). Attempt 2 held each gate about an NMOS threshold below VDD
+and read 2.56 to 2.82 V at tt, ss_cold and ff_cold and 2.4999 V at ss_hot,
+where the rail was still rising at 5 mV/us from its 2.4 V start. Attempt 3
+starts the rail at 2.45 V, still below the 2.5 V bound, so the same 8 us run
+ends nearer the settled level: 2.5153 V at ss_hot (signoff sim bridge,
+extracted). The circuit is unchanged. At ss_hot the held pass gates leak
+from the rail into the coil while READY is low (section 1.36), which is why
+this corner is the lowest.
+
+2.7 Well forward bias at 5.0 V
+------------------------------------------------------------------------------
+
+The reverse bench reads the largest forward bias of a pass device's
+diffusions over its well at 5.0 V and 5 mA. Attempt 1 fed the well from VDD
+during conduction (section 1.2), attempt 2 tied it to VIN from turn-on and to
+the rail from turn-off to re-arm (section 1.15), which brought the 4.0 V row
+to 0.16 to 0.28 V. At 5.0 V the extracted core reads 0.28 V at ff_cold and
+0.33 to 0.39 V at tt, ss_cold and ss_hot, against 0.3 V. Which junction
+and which edge set the worst figure has not been read from the waveforms yet.
+The row stays pending.
 
 3 Simulator settings
 ==============================================================================
@@ -564,18 +706,21 @@ extracted core.
 biasstart, bridge, conduction) at four crossings of the specification's
 ranges from their schematics: ss at 125 C with 5.0 V (ss_hot_5v0), ff at
 125 C with 4.0 V (ff_hot_4v0), and tt at 4.5 V with resistors and MIM
-capacitors high (tt_passives_high) and low (tt_passives_low). The run on this
-tree, with the comparator of sections 1.30 to 1.32, took 10.2 min of wall
-time and 19.2 processor-minutes on 2 cores. Every row was met except two:
+capacitors high (tt_passives_high) and low (tt_passives_low). The comparator,
+amplifier, bridge and conduction benches were run again on this tree, with
+the comparator of section 1.35 and the compensation of section 1.36 (9.1 min
+of wall time and 18.0 processor-minutes on 2 cores); the ladder and biasstart
+rows come from the run before it, with the comparator of sections 1.30 to
+1.32, since neither block changed. Every row was met except two:
 
 ==========================  ===================================  ======
 Row                         Figure over the crossings            Status
 ==========================  ===================================  ======
 comparator_delay            2.64 to 2.80 ns (tt_passives_high)   missed
 comparator_offset           0.113 to 0.149 V                     met
-comparator_threshold_most   -0.387 to -0.332 V                   met
-comparator_threshold_least  0.357 to 0.419 V (tt_passives_high)  met
-conduction_rise             4.35 to 8.52 pC (ff_hot_4v0)         met
+comparator_threshold_most   -0.390 to -0.335 V                   met
+comparator_threshold_least  0.366 to 0.428 V (tt_passives_high)  met
+conduction_rise             5.04 to 8.00 pC (ff_hot_4v0)         met
 amplifier_gain              73.4 to 77.6 dB                      met
 amplifier_clamp_low         0.680 to 0.702 V                     met
 amplifier_clamp_high        2.853 to 2.940 V                     met
@@ -591,8 +736,8 @@ bias_ready_fall             1.948 to 2.090 V                     met
 bias_ready_pulses           1                                    met
 bias_supply                 10.42 to 16.53 uA (tt_passives_low)  missed
 bias_low_rail               1.43 to 3.05 uA                      met
-bridge_passive_rail         2.588 to 3.124 V                     met
-bridge_offstate             -0.027 to 0.010 uA                   met
+bridge_passive_rail         2.600 to 3.132 V                     met
+bridge_offstate             -0.046 to 0.008 uA                   met
 ==========================  ===================================  ======
 
 The delay is the pending comparator_delay row (section 2.1); the schematic

@@ -410,3 +410,39 @@ was rebuilt. Each is also a note in the design notes.
      - The netlist of the redrawn sheet has the same 152 devices with the
        same parameters and the same connectivity as before (compared device
        by device), and the comparator's sign-off passes (DRC, LVS, offset).
+   * - B13
+     - At ss_cold, 4.0 V and 1 mA from an empty rail, READY rises at 2.17 V,
+       the comparators fire four late pulses that run backwards into the
+       coil, and then none at all. The rail falls back to READY's falling
+       level and READY cycles.
+     - The macro does not start at ss_cold.
+     - The inverter after the turn-on sense trips with its input 1 V under
+       a 1.9 V rail and drives its 41 fF of wiring (MXAN 8/0.5 um in two
+       fingers, MXAP 1/2 um). RT is 705 um to keep the least-conduction
+       threshold above its floor (design notes, section 1.35).
+     - ``startup`` at ss_cold; the comparator bench at four corners.
+   * - B14
+     - At 4.0 V and 5 mA the bridge output barely depends on VCTRL near the
+       set point. After a start 1.5 percent low the amplifier sits on its
+       clamp and VCTRL then walks at 0.1 V/us for about 15 us, so the
+       steady-state runs at ss_cold, ss_hot and ff_cold end unsettled.
+     - Rows without a figure; slow recovery from any large disturbance.
+     - Cc 0.5 pF and Rc 1.73 Mohm, an integrator three times faster with
+       the same ratio of zero to crossover where the rail is a soft
+       integrator. The steady-state benches start at 3.30 V with the load
+       held off for 1 us (design notes, section 1.36).
+     - ``function`` and ``efficiency`` at four corners, ``loadstep``
+       ringing. At ss_hot, 4.0 V and 5 mA the runs are still refused
+       (pending).
+   * - B15
+     - In the skip regime the rail is a sawtooth of 4 to 14 us. A
+       least-squares slope over a window that cuts its cycles reads up to a
+       quarter of the bleed rate as drift, so the same run passes in one
+       clean clone and is refused in the next.
+     - Rows that flip between met and unmet.
+     - The settling test moves its window to whole skip cycles and compares
+       the means of spans a whole number of cycles apart (design notes,
+       section 1.34).
+     - Tests settled-skip, settled-skip-rising, settled-skip-falling and
+       settled-skip-long-cycle; ``quiescent`` at 5.0 V and ``function`` at
+       0.1 mA.

@@ -95,8 +95,8 @@ namespace eval amplifier {
         RD2   res   0.35  225.44  {link11 link12}            VSS
         RD1   res   0.35  225.44  {link12 link13}            VSS
         RD0   res   0.35  225.44  {link13 VSS}               VSS
-        Rc    res   0.35  1027.2  {RCM OUT}                  VSS
-        Cc    cap   27.2  27.2    {RCM VSS}                  {}
+        Rc    res   0.35  1777    {RCM OUT}                  VSS
+        Cc    cap   15.6  15.6    {RCM VSS}                  {}
         CXL   cap   7     7       {XL VSS}                   {}
         CXH   cap   7     7       {VDD XH}                   {}
     }

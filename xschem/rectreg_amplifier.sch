@@ -281,10 +281,10 @@ N 1940 1150 1940 1300 {lab=VSS}
 N 1860 600 3300 600 {lab=OUT}
 T {Compensation} 2040 -160 0 0 0.5 0.5 {}
 L 4 2040 -120 2220 -120 {}
-C {sky130_fd_pr/res_high_po.sym} 2100 700 0 0 {name=Rc W=0.35 L=1027.2 model=res_high_po spiceprefix=X mult=1
-comment="1 Mohm: gm Rc near 45, for 20 dB of skip-mode rejection"}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 900 0 0 {name=Cc W=27.2 L=27.2 MF=1 model=cap_mim_m3_1 spiceprefix=X
-comment="1.5 pF: zero near 100 kHz, settling tail of 1.5 us"}
+C {sky130_fd_pr/res_high_po.sym} 2100 700 0 0 {name=Rc W=0.35 L=1777 model=res_high_po spiceprefix=X mult=1
+comment="1.73 Mohm: gm Rc near 78, so the rail settles where the bridge output is stiff"}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 900 0 0 {name=Cc W=15.6 L=15.6 MF=1 model=cap_mim_m3_1 spiceprefix=X
+comment="0.5 pF: integrator three times faster, zero near 180 kHz"}
 N 2100 600 2100 670 {lab=OUT}
 N 2080 700 2060 700 {lab=VSS}
 N 2060 700 2060 1300 {lab=VSS}

@@ -171,9 +171,13 @@ Every bench is a plain ngspice deck in `benches/`, except the trim procedure
 and header that the sign-off gives. The decks write the few vectors they need,
 and Tcl measures in `scripts/` compute the figures. The measures are tested
 with tcltest on synthetic waveforms (`tests/`). Each steady-state run starts
-with the rail 3 percent low and the loop preset, and every settled measure
-refuses a rail that moves by 0.2 mV/us or more over its window or a window
-without enough driven pulses.
+with the rail at 3.30 V, FB and the loop preset near their settled levels at
+tt, and the load held off for the first microsecond while the bias and READY
+start. Every settled measure refuses a rail that moves by 0.2 mV/us or more
+over its window or a window without enough driven pulses. In the skip regime
+the window is moved back to whole skip cycles and the drift is taken between
+the means of spans a whole number of cycles apart (design notes, section
+1.34).
 
 The coil is the open-circuit amplitude behind 10 ohm into a 1.0 uH, 137.8 pF
 tank with a Q of 20. The output capacitor is 100 nF with 10 mohm ESR, VREF
