@@ -38,7 +38,7 @@ Xtrim    TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 RAIL 0 trimcode code={code}
 * from one time point to the next and can stall the time step.
 .option xmu=0.45
 
-.tran 1n 16u uic
+.tran 1n 20u uic
 .save v(RAIL) v(AC1P) v(AC2P) i(Vac1) i(Vac2) i(Vload) v(xdut.g1) v(xdut.g2) v(xdut.w1) v(xdut.w2) v(xdut.vctrl)
 
 .control

@@ -8,11 +8,12 @@
 .param vstart  = 3.3
 
 * Loop preset near the settled amplifier output at tt. The run is longer at
-* light load, where an overshoot bleeds off at the quiescent rate only, and
-* at 4.0 V, where the amplifier must travel from its preset to the corner's
-* own level.
+* light load, where a skip cycle at 5.0 V lasts up to 14 us and the settling
+* test needs two burst starts, and at 4.0 V, where the rail sags while READY
+* starts and the amplifier must travel from its clamp to the corner's own
+* level.
 .param vpreset = {preset(vdd, iload)}
-.param tstop   = {iload < 1m || vdd < 4.2 ? 20u : 14u}
+.param tstop   = {iload < 1m || vdd < 4.2 ? 24u : 14u}
 
 * coil and macro
 Xcoil    AC1 AC2 coil voc={vdd}

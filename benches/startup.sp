@@ -30,7 +30,7 @@ Xtrim    TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 RAIL 0 trimcode code={code}
 * from one time point to the next and can stall the time step.
 .option xmu=0.45
 
-.tran 1n 30u uic
+.tran 1n 34u uic
 .save v(RAIL) v(xdut.ready) v(xdut.skip) v(xdut.g1) v(xdut.g2) @m.xdut.xbias.xm14.msky130_fd_pr__pfet_g5v0d10v5[id]
 
 .control

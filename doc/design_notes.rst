@@ -450,15 +450,19 @@ at 0.1 mA and the quiescent run at 5.0 V passed in one clean-clone run and
 were refused in the next. A burst is now a gate pulse after at least 0.5 us
 without one. Where the window holds at least two burst starts, it is moved
 back to a burst start (at most twice its own length before the end of the
-run), the drift is the difference between the means of two equal spans a
-whole number of skip cycles apart, and the mean figures are taken over whole
-cycles. Elsewhere the least-squares slope stands as before, and the bound is
-unchanged. Test cases: a steady sawtooth is settled and its mean is exact, the
-same sawtooth on a 1 mV/us ramp is refused in both directions, and a cycle
-longer than the reach falls back to the slope. Read again on the clean-clone
-waveforms of the last sign-off, the function runs at 0.1 mA read 3.3057 to
-3.3196 V at every corner and the quiescent run 215.7 uA at 4.0 V and
-134.3 uA at 5.0 V, where two of those runs had been refused.
+run, 24 us for the start-up measure), the mean figures are taken over whole cycles, and the drift is the
+slope of the rail at the burst starts, the level at which each skip decision
+releases its burst. A first version compared the means of two spans a whole
+number of cycles apart. It failed on the clean-clone quiescent run at 5.0 V,
+where one decision admitted one pulse and the next two: cycles of 7.9 and
+15.1 us with steps of 8 and 18 mV, whose means differ although every burst
+started within 0.5 mV of 3.3149 V. Elsewhere the least-squares slope stands as
+before, and the bound is unchanged. Test cases: a steady sawtooth is settled
+and its mean is exact, bursts of alternating size from one level are settled,
+the sawtooth on a 1 mV/us ramp is refused in both directions, and a cycle
+longer than the reach falls back to the slope. Read again on the waveforms
+of the clean-clone run of this tree, the quiescent run at 5.0 V reads
+125.6 uA and the start-up runs at 5.0 V and 0.1 mA settle at every corner.
 
 1.35 Comparators silent after READY at ss_cold
 ------------------------------------------------------------------------------
@@ -519,10 +523,29 @@ its most-conduction clamp. Two changes were made:
   layout (DRC, LVS, gain).
 
 At ss_hot and 4.0 V the rail still sags by about 55 mV before READY rises,
-because with READY low the held pass gates leak from the rail into the coil,
-and the loop recovers at the small margin of conduction that this corner
-has. Function and efficiency at ss_hot, 4.0 V and 5 mA are still refused
+because with READY low the held pass devices conduct from the rail (section
+1.37), and the loop recovers at the small margin of conduction that this
+corner has. Function and efficiency at ss_hot, 4.0 V and 5 mA are still refused
 (section 2.4).
+
+1.37 Pass devices held on while READY is low above the passive rail
+------------------------------------------------------------------------------
+
+The steady-state benches start at 3.30 V, and for the first 0.5 us READY is
+low while the bias starts. In that time the rail fell by 55 mV at ss_hot and
+by 141 mV at ff_cold (4.0 V, 5 mA, extracted) although the load was still
+off. With the coil held off for the first microsecond (a trial, not kept) the
+cause was plain at ss_hot: the passive hold put both pass gates at 2.17 V
+under a 3.30 V rail, 1.13 V of source-gate voltage where the plan expected
+about an NMOS threshold, both coil terminals settled near 1.02 V, which turns
+on both cross-coupled low-side NMOS, and 13.7 mA flowed from the rail to VSS.
+With the coil running, the same drive conducts backwards near every zero
+crossing. This does not occur when starting from an empty rail, which lies
+under the passive level while READY is low, but a rail that is already
+charged when the coil appears, or a READY that falls with the rail still
+high, loses charge this way. The passive hold is not changed yet, and the
+case stands in the pending list as passive_hold_leak. It may also be why the
+passive rail is lowest at ss_hot (section 2.6).
 
 2 Unmet limits and their attempts
 ==============================================================================
@@ -620,7 +643,18 @@ after the step. At ss_hot and 4.0 V the rail sags before READY rises and the
 loop recovers on a small conduction margin (section 1.36). The load-step run
 at ss_hot and 5.0 V ends with a ripple of about 15 mV and 2.7 us under
 pulses every fourth RF period, with no gap long enough to mark a skip burst,
-and is refused at 0.52 mV/us. A second cycle detector, which cut the rail
+and is refused at 0.52 mV/us. The clean-clone run of this tree (2276 s,
+268 processor-minutes) then refused function at ss_hot and 5 mA at
+0.354 mV/us over 12 to 20 us, although the rail had stayed within 1 mV from
+13 us on, and likewise efficiency at ff_cold and ss_hot and the start-up runs
+at 1 mA at ff_cold and ss_hot, each still moving at the start of its window.
+The function runs at 4.0 V or below 1 mA now last 24 us instead of 20, so
+that a 5.0 V skip cycle of up to 14 us leaves two burst starts in the reach,
+the efficiency runs 20 us instead of 16 and the start-up runs 34 us instead
+of 30. Run again alone (signoff sim, extracted), function at ss_hot and
+5 mA reads 3.3059 V, efficiency at ff_cold 81.37 percent, and start-up at
+ss_hot and 1 mA settles (bias 5.49 us, first driven pulse 9.08 us). A
+second cycle detector, which cut the rail
 where its means over RF periods rose through their mean, was tried and
 withdrawn: it cut the 5.0 V, 5 mA rails into cycles of about 0.6 us set by
 the pulse pattern and refused the load-step run at tt and 5.0 V
@@ -645,9 +679,9 @@ and read 2.56 to 2.82 V at tt, ss_cold and ff_cold and 2.4999 V at ss_hot,
 where the rail was still rising at 5 mV/us from its 2.4 V start. Attempt 3
 starts the rail at 2.45 V, still below the 2.5 V bound, so the same 8 us run
 ends nearer the settled level: 2.5153 V at ss_hot (signoff sim bridge,
-extracted). The circuit is unchanged. At ss_hot the held pass gates leak
-from the rail into the coil while READY is low (section 1.36), which is why
-this corner is the lowest.
+extracted). The circuit is unchanged. At ss_hot the held pass devices
+conduct backwards near the coil's zero crossings while READY is low (section
+1.37), which may be why this corner is the lowest.
 
 2.7 Well forward bias at 5.0 V
 ------------------------------------------------------------------------------

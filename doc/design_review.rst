@@ -440,9 +440,20 @@ was rebuilt. Each is also a note in the design notes.
        quarter of the bleed rate as drift, so the same run passes in one
        clean clone and is refused in the next.
      - Rows that flip between met and unmet.
-     - The settling test moves its window to whole skip cycles and compares
-       the means of spans a whole number of cycles apart (design notes,
-       section 1.34).
-     - Tests settled-skip, settled-skip-rising, settled-skip-falling and
-       settled-skip-long-cycle; ``quiescent`` at 5.0 V and ``function`` at
-       0.1 mA.
+     - The settling test moves its window to whole skip cycles and takes
+       the drift from the rail at each burst start, where a skip decision
+       releases its burst (design notes, section 1.34).
+     - Tests settled-skip, settled-skip-uneven, settled-skip-rising,
+       settled-skip-falling and settled-skip-long-cycle; ``quiescent`` at
+       5.0 V, ``startup`` at 5.0 V and ``function`` at 0.1 mA.
+   * - B16
+     - With READY low and the rail at 3.30 V (a precharged rail, or the
+       first 0.5 us of every steady-state run), the passive hold gives each
+       pass device 1.13 V of source-gate voltage at ss_hot. With the coil
+       idle both terminals settle near 1.0 V and both low-side NMOS
+       conduct: 13.7 mA from the rail to VSS.
+     - The rail loses 55 mV (ss_hot) to 141 mV (ff_cold) before READY
+       rises, and the plan's claim that a reversed device stays off does
+       not hold above the passive level.
+     - Not fixed yet (design notes, section 1.37).
+     - Listed in the pending list as passive_hold_leak.

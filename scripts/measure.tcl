@@ -262,6 +262,24 @@ proc measure::gate_intervals {time gate level start stop} {
 # Steady state
 # ==============================================================================
 
+# Least-squares slope through a few points of equal weight.
+proc measure::fit_slope {xs ys} {
+    set n [llength $xs]
+    set sx 0.0; set sy 0.0
+    foreach x $xs y $ys {
+        set sx [expr {$sx + $x}]
+        set sy [expr {$sy + $y}]
+    }
+    set mx [expr {$sx / $n}]
+    set my [expr {$sy / $n}]
+    set sxx 0.0; set sxy 0.0
+    foreach x $xs y $ys {
+        set sxx [expr {$sxx + ($x - $mx) ** 2}]
+        set sxy [expr {$sxy + ($x - $mx) * ($y - $my)}]
+    }
+    return [expr {$sxy / $sxx}]
+}
+
 # Gate-on times of either gate that follow at least skip_gap with no
 # gate-on, between start and stop: the starts of skip-regime bursts.
 proc measure::burst_starts {time gates level start stop} {
@@ -286,10 +304,11 @@ proc measure::burst_starts {time gates level start stop} {
 # stop} over which the run's means are to be taken.
 #
 # In the skip regime the rail is a sawtooth of several us, and a least-squares
-# slope over a window that cuts its cycles reads the sawtooth as a drift. There
-# the window is moved back to a burst start, at most reach before stop, the
-# drift is taken between the means of two equal spans a whole number of cycles
-# apart, and the returned window holds whole cycles.
+# slope over a window that cuts its cycles reads the sawtooth as a drift. The
+# number of pulses that one decision admits varies, so neither are the cycles
+# alike. There the window is moved back to a burst start, at most reach before
+# stop, the drift is the slope of the rail at the burst starts, where each
+# decision releases its burst, and the returned window holds whole cycles.
 proc measure::require_settled {time rail gates level start stop min_pulses {reach ""}} {
     variable max_slope
     if {$reach eq ""} {
@@ -314,18 +333,11 @@ proc measure::require_settled {time rail gates level start stop min_pulses {reac
 
     if {[llength $cycles] >= 2} {
         set count [llength $cycles]
-        set half [expr {$first + 0.5 * ($stop - $first)}]
-        set j 1
-        for {set i 2} {$i < $count} {incr i} {
-            if {[lindex $cycles $i] <= $half} {
-                set j $i
-            }
+        set levels {}
+        foreach t $cycles {
+            lappend levels [measure::at $time $rail $t]
         }
-        set shift [expr {[lindex $cycles $j] - $first}]
-        set span [expr {min($shift, $stop - [lindex $cycles $j])}]
-        set early [measure::mean $time $rail $first [expr {$first + $span}]]
-        set late [measure::mean $time $rail [lindex $cycles $j] [expr {[lindex $cycles $j] + $span}]]
-        set slope [expr {($late - $early) / $shift}]
+        set slope [measure::fit_slope $cycles $levels]
         set window [list $first [lindex $cycles end]]
         set where "over [expr {$count - 1}] skip cycles"
     } else {

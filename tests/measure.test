@@ -172,6 +172,32 @@ test settled-skip {a steady sawtooth of 4 us cycles is settled over an 8 us wind
         [near [measure::mean $time $rail $start $stop] 3.304 1e-4]
 } -result {1 1 1 1}
 
+# One decision admits one pulse and the next two, so the cycles alternate
+# between 4 us and 8 us while every burst starts from the same level. The
+# rail steps up 0.1 us after the burst's first gate pulse.
+proc uneven_rail {t} {
+    set phase [expr {fmod($t - 0.4e-6 + 12e-6, 12e-6)}]
+    if {$phase < 4e-6} {
+        return [expr {3.308 - 2e3 * $phase}]
+    }
+    expr {3.316 - 2e3 * ($phase - 4e-6)}
+}
+
+proc uneven_gate {t} {
+    set phase [expr {fmod($t - 0.3e-6 + 12e-6, 12e-6)}]
+    if {$t >= 0.3e-6 && ($phase < 3 * $waves::period || ($phase >= 4e-6 && $phase < 4e-6 + 3 * $waves::period))} {
+        return [waves::gate $t]
+    }
+    return 3.3
+}
+
+test settled-skip-uneven {bursts of uneven size from one level are settled} -body {
+    set path [waves::write [file join $folder uneven.txt] {v(rail) v(g)} {{[uneven_rail $t]} {[uneven_gate $t]}} 20e-6 20]
+    set data [measure::load $path]
+    lassign [measure::require_settled [dict get $data time] [dict get $data v(rail)] [list [dict get $data v(g)]] 1.65 12e-6 20e-6 2] start stop
+    list [near $start 4.3e-6 0.1e-6] [near $stop 16.3e-6 0.1e-6]
+} -result {1 1}
+
 foreach {name slope} {rising 1e3 falling -1e3} {
     test settled-skip-$name "a sawtooth on a $name rail of 1 mV/us is refused" -body {
         set path [waves::write [file join $folder sawtooth.txt] {v(rail) v(g)} [list "\[skip_rail \$t 4e-6 $slope\]" {[skip_gate $t 4e-6]}] 20e-6 20]
