@@ -622,7 +622,9 @@ and a third read 211.9 and 135.6 uA, so the row has no figure in every run
 and stays pending. Attempt 9 took the settling test over whole skip cycles
 (section 1.34) and, with the comparator of section 1.35 and the compensation
 of section 1.36, read 192.4 uA at 4.0 V and 125.4 uA at 5.0 V, both settled
-(signoff sim quiescent, tt, extracted).
+(signoff sim quiescent, tt, extracted). With the settling test of section
+1.34 in its final form the clean-clone run reads 193.1 uA at 4.0 V and
+125.8 uA at 5.0 V, and the row is met.
 
 2.4 Settling of the steady-state runs
 ------------------------------------------------------------------------------
@@ -665,7 +667,13 @@ the pulse pattern and refused the load-step run at tt and 5.0 V
 
 At ff_cold, 5.0 V and 5 mA the rail ripples by 22.1 mV against 20 mV, with
 the loop firing in bursts of about 12 pulses every 0.8 us. Attempt 1 is the
-first cut; the loop has not been tuned against this row yet.
+first cut. Attempt 2 is the tree with the comparator of section 1.35 and the
+compensation of section 1.36, on which every trim command finished its four
+extremes for the first time: the 5.0 V extremes ripple by 11.7 to 20.6 mV
+and the 4.0 V extremes by 1.9 to 3.7 mV, with 20.57 mV at ff_cold and
+20.20 mV at ss_hot, both at 5.0 V and 5 mA (clean-clone run, extracted). At
+5.0 V the loop runs in bursts, and neither the skip level nor the
+least-conduction charge has been tuned against this row yet.
 
 2.6 Passive rail at ss_hot
 ------------------------------------------------------------------------------

@@ -62,9 +62,8 @@ comparators' reference inputs included, draws from VDD.
 ## 3 Results
 
 The table gives every row of `signoff/rectreg.toml` as the clean-clone run of
-`bash .ci/run` printed it on this tree before its last edits to the documents
-and to `signoff/pending` (SIGNOFF OPEN, 30 of 50 rows met, 2394 s of wall
-time on 8 cores); the column View says which netlists the
+`bash .ci/run` printed it on this tree (SIGNOFF OPEN, 36 of 50 rows met,
+2659 s of wall time on 8 cores); the column View says which netlists the
 figure comes from. The bridge, the comparator and the amplifier are simulated
 from their extracted layouts (capacitance only, fingers merged by `make
 extract`); the ladder and the bias from their schematics. Block rows name
@@ -72,56 +71,54 @@ their cell. "Unsettled" marks a run whose measure refused a rail still moving
 over its window; every row not met stands in `signoff/pending` with its
 figures and reason. Figures of whole-macro runs vary between clean clones by
 a few tenths of a percent, and runs near the 0.2 mV/us settling limit can
-pass in one clone and be refused in another (design notes, section 2.3).
-The quiescent row is met in this run but stays listed, because its 5.0 V run
-was refused as unsettled in the clean-clone run before it.
+pass in one clone and be refused in another (design notes, section 2.4).
 
 | Row | Status | View | Figure (limit, worst corner, spread) |
 |---|---|---|---|
-| function_typical | met | extracted core, schematic ladder and bias | 3.31694 V (at least 3.2505, at most 3.3495) at tt iload=2.5m |
-| function_corners | pending | extracted core, schematic ladder and bias | 3 of 8 runs gave no value: at tt iload=0.1m, the post of bench function exited with 1: measure failed: rail unsettled: 0.275 mV/us over the window |
-| vout_trimmed | pending | extracted core, schematic ladder and bias | 4 of 4 runs gave no value: at tt, the command of bench trim exited with 1: measure failed: rail unsettled: 0.976 mV/us over the window |
-| untrimmed_in_span | pending | extracted core, schematic ladder and bias | 6 of 8 runs gave no value: at tt sample 1, the command of bench trim_mc exited with 1: measure failed: rail unsettled: -0.724 mV/us over the window |
+| function_typical | met | extracted core, schematic ladder and bias | 3.31704 V (at least 3.2505, at most 3.3495) at tt iload=2.5m |
+| function_corners | met | extracted core, schematic ladder and bias | 3.3222 V (at least 3.201, at most 3.399) at ff_cold iload=5m; 8 values from 3.3049 to 3.3222 |
+| vout_trimmed | met | extracted core, schematic ladder and bias | 3.31078 V (at least 3.2505, at most 3.3495) at tt; 16 values from 3.2921 to 3.3108 |
+| untrimmed_in_span | met | extracted core, schematic ladder and bias | 0.96633 % (at least -6, at most 6) at tt sample 8; 8 values from 0.25605 to 0.96633 |
 | trim_step | met | extracted amplifier, schematic ladder | 0.39527 % (at most 0.4) at ss_cold; 4 values from 0.39509 to 0.39527 |
 | trim_span_down | met | extracted amplifier, schematic ladder | 6.10174 % (at least 6) at ss_hot; 4 values from 6.1017 to 6.1098 |
 | trim_span_up | met | extracted amplifier, schematic ladder | 6.09941 % (at least 6) at ss_hot; 4 values from 6.0994 to 6.1081 |
-| efficiency | pending | extracted core, schematic ladder and bias | 2 of 4 runs gave no value: at tt iload=5m vdd=4.0, the post of bench efficiency exited with 1: measure failed: rail unsettled: 0.211 mV/us over the window |
-| reverse_charge | pending | extracted core, schematic ladder and bias | 5.32399 % (at most 5) at ss_cold iload=5m vdd=5.0; 4 values from 0.93803 to 5.324, 1 outside |
-| reverse_charge_mismatch | met | extracted core, schematic ladder and bias | 3.36243 % (at most 5) at tt iload=5m vdd=5.0 sample 1; 8 values from 1.8521 to 3.3624 |
-| quiescent | met, listed | extracted core, schematic ladder and bias | 211.911 uA (at most 230) at tt vdd=4.0; 2 values from 135.59 to 211.91 |
-| load_step_droop | pending | extracted core, schematic ladder and bias | 4 of 8 runs gave no value: at tt vdd=5.0, the post of bench loadstep exited with 1: measure failed: before the step, rail unsettled: 0.267 mV/us over the window |
-| load_step_ringing | pending | extracted core, schematic ladder and bias | 4 of 8 runs gave no value: at tt vdd=5.0, the post of bench loadstep exited with 1: measure failed: before the step, rail unsettled: 0.267 mV/us over the window |
-| loop_ripple | pending | extracted core, schematic ladder and bias | 4 of 4 runs gave no value: at tt, the command of bench trim exited with 1: measure failed: rail unsettled: 0.976 mV/us over the window |
+| efficiency | pending | extracted core, schematic ladder and bias | 1 of 4 runs gave no value: at ss_hot iload=5m vdd=4.0, the post of bench efficiency exited with 1: measure failed: rail unsettled: 0.557 mV/us over the window |
+| reverse_charge | pending | extracted core, schematic ladder and bias | 5.42114 % (at most 5) at ss_cold iload=5m vdd=5.0; 4 values from 0.92611 to 5.4211, 1 outside |
+| reverse_charge_mismatch | met | extracted core, schematic ladder and bias | 3.24304 % (at most 5) at tt iload=5m vdd=5.0 sample 2; 8 values from 1.2567 to 3.243 |
+| quiescent | met | extracted core, schematic ladder and bias | 193.139 uA (at most 230) at tt vdd=4.0; 2 values from 125.79 to 193.14 |
+| load_step_droop | pending | extracted core, schematic ladder and bias | 3 of 8 runs gave no value: at ss_cold vdd=5.0, the post of bench loadstep exited with 1: measure failed: at the end, rail unsettled: -0.334 mV/us over the window |
+| load_step_ringing | pending | extracted core, schematic ladder and bias | 3 of 8 runs gave no value: at ss_cold vdd=5.0, the post of bench loadstep exited with 1: measure failed: at the end, rail unsettled: -0.334 mV/us over the window |
+| loop_ripple | pending | extracted core, schematic ladder and bias | 20.5657 mV (at most 20) at ff_cold; 16 values from 1.9044 to 20.566, 2 outside |
 | loop_phase_margin | pending | model (not built) | there is no [[bench]] named model yet |
 | am_rejection | pending | model (not built) | there is no [[bench]] named model yet |
 | startup_settle | pending | model (not built) | there is no [[bench]] named model yet |
-| startup_bias | pending | extracted core, schematic ladder and bias | 1 of 4 runs gave no value: at ss_cold iload=1m vdd=4.0, the post of bench startup exited with 1: measure failed: rail unsettled: -8.729 mV/us over the window |
-| startup_comparators | pending | extracted core, schematic ladder and bias | 1 of 4 runs gave no value: at ss_cold iload=1m vdd=4.0, the post of bench startup exited with 1: measure failed: rail unsettled: -8.729 mV/us over the window |
+| startup_bias | pending | extracted core, schematic ladder and bias | 2 of 4 runs gave no value: at ss_cold iload=1m vdd=4.0, the post of bench startup exited with 1: measure failed: rail unsettled: -1.266 mV/us over the window |
+| startup_comparators | pending | extracted core, schematic ladder and bias | 2 of 4 runs gave no value: at ss_cold iload=1m vdd=4.0, the post of bench startup exited with 1: measure failed: rail unsettled: -1.266 mV/us over the window |
 | bias_startup | met | schematic | 0.0927 us (at most 5) at ss_hot tramp=1u; 8 values from 0 to 0.0927 |
 | model_agreement | pending | model (not built) | there is no [[bench]] named model yet |
-| swing_rejection | met | extracted core, schematic ladder and bias | 25.9463 dB (at least 20) at tt iload=5m vdd=4.3 |
-| trim_mc_low_full | pending | extracted core, schematic ladder and bias | 6 of 8 runs gave no value: at tt sample 1, the command of bench trim_mc exited with 1: measure failed: rail unsettled: -0.724 mV/us over the window |
-| well_forward | pending | extracted core, schematic ladder and bias | 2 of 4 runs gave no value: at tt iload=5m vdd=4.0, the post of bench efficiency exited with 1: measure failed: rail unsettled: 0.211 mV/us over the window |
-| well_forward_5v | pending | extracted core, schematic ladder and bias | 0.392186 V (at most 0.3) at ss_cold iload=5m vdd=5.0; 4 values from 0.29784 to 0.39219, 3 outside |
-| startup_overshoot_5v | pending | extracted core, schematic ladder and bias | 2 of 4 runs gave no value: at tt iload=0.1m vdd=5.0, the post of bench startup exited with 1: measure failed: rail unsettled: -0.777 mV/us over the window |
-| bridge_passive_rail | pending | extracted | 2.49991 V (at least 2.5) at ss_hot vdd=4.0; 4 values from 2.4999 to 2.82, 1 outside |
-| bridge_offstate | met | extracted | 0.0248029 uA (at least -10, at most 10) at ff_cold vdd=5.0; 4 values from -0.01373 to 0.024803 |
-| conduction_rise | met | extracted | 7.37346 pC (at least 0) at ss_hot vdd=4.0; 4 values from 7.3735 to 13.924 |
-| comparator_threshold_most | met | extracted | -0.320954 V (at most -0.3) at ff_cold; 4 values from -0.37278 to -0.32095 |
-| comparator_threshold_least | met | extracted | 0.360496 V (at least 0.35, at most 0.6) at ss_hot; 4 values from 0.3605 to 0.41831 |
-| comparator_delay | pending | extracted | 3.68334 ns (at most 1.5) at ss_cold; 4 values from 3.5048 to 3.6833, 4 outside |
-| comparator_offset | met | extracted | 0.0900955 V (at least 0, at most 0.2) at ss_cold; 4 values from 0.090095 to 0.10731 |
+| swing_rejection | met | extracted core, schematic ladder and bias | 27.7115 dB (at least 20) at tt iload=5m vdd=4.3 |
+| trim_mc_low_full | met | extracted core, schematic ladder and bias | 3.28286 V (at least 3.2505, at most 3.3495) at tt sample 5; 8 values from 3.2829 to 3.2998 |
+| well_forward | pending | extracted core, schematic ladder and bias | 1 of 4 runs gave no value: at ss_hot iload=5m vdd=4.0, the post of bench efficiency exited with 1: measure failed: rail unsettled: 0.557 mV/us over the window |
+| well_forward_5v | pending | extracted core, schematic ladder and bias | 0.399139 V (at most 0.3) at ss_cold iload=5m vdd=5.0; 4 values from 0.28972 to 0.39914, 3 outside |
+| startup_overshoot_5v | met | extracted core, schematic ladder and bias | 0.394923 % (at most 1) at ss_hot iload=0.1m vdd=5.0; 4 values from 0.10563 to 0.39492 |
+| bridge_passive_rail | met | extracted | 2.51537 V (at least 2.5) at ss_hot vdd=4.0; 4 values from 2.5154 to 2.8327 |
+| bridge_offstate | met | extracted | 0.147893 uA (at least -10, at most 10) at ss_hot vdd=5.0; 4 values from -0.033153 to 0.14789 |
+| conduction_rise | met | extracted | 5.26497 pC (at least 0) at ss_cold vdd=4.0; 4 values from 5.265 to 12.815 |
+| comparator_threshold_most | met | extracted | -0.328741 V (at most -0.3) at ff_cold; 4 values from -0.38298 to -0.32874 |
+| comparator_threshold_least | met | extracted | 0.361598 V (at least 0.35, at most 0.6) at ss_hot; 4 values from 0.3616 to 0.42454 |
+| comparator_delay | pending | extracted | 3.6808 ns (at most 1.5) at ss_cold; 4 values from 3.5048 to 3.6808, 4 outside |
+| comparator_offset | met | extracted | 0.0898858 V (at least 0, at most 0.2) at ss_cold; 4 values from 0.089886 to 0.10748 |
 | amplifier_gain | met | extracted | 73.336 dB (at least 60) at ss_hot; 4 values from 73.336 to 78.548 |
 | amplifier_clamp_low | met | extracted | 0.67963 V (at least 0.6, at most 0.8) at ss_hot; 4 values from 0.67963 to 0.70269 |
 | amplifier_clamp_high | met | extracted | 2.8526 V (at least 2.8, at most 3) at ss_hot; 4 values from 2.8526 to 2.9393 |
-| amplifier_clamp_exit | met | extracted | 0.12439 us (at most 2) at ss_hot; 4 values from 0.089268 to 0.12439 |
+| amplifier_clamp_exit | met | extracted | 0.12399 us (at most 2) at ss_hot; 4 values from 0.089499 to 0.12399 |
 | amplifier_current | met | extracted | 24.082 uA (at most 25) at ff_cold; 4 values from 23.001 to 24.082 |
 | amplifier_low_supply | met | extracted | 0.52429 V (at most 0.8) at ff_cold; 4 values from 0.52288 to 0.52429 |
 | skip_offset | met | extracted | 2.9555 mV (at least 2, at most 6) at ss_cold; 4 values from 2.9555 to 3.8896 |
 | skip_delay | met | extracted | 62.407 ns (at most 75) at ss_hot; 4 values from 38.502 to 62.407 |
 | skip_low_supply | met | extracted | 2.4765e-08 V (at most 0.3) at ss_hot; 4 values from 5.0177e-09 to 2.4765e-08 |
 | skip_no_bias | met | extracted | 3.8137e-08 V (at most 0.3) at ss_hot; 4 values from 1.2118e-08 to 3.8137e-08 |
-| feedforward | met | extracted amplifier, schematic ladder | 0.8641 (at least 0.8) at ff_cold; 4 values from 0.8641 to 0.8895 |
+| feedforward | met | extracted amplifier, schematic ladder | 0.86412 (at least 0.8) at ff_cold; 4 values from 0.86412 to 0.88952 |
 | bias_ready_rise | met | schematic | 2.1219 V (at least 1.9, at most 2.3) at ss_hot; 4 values from 2.0926 to 2.1219 |
 | bias_ready_fall | met | schematic | 1.996 V (at least 1.9) at ff_cold; 4 values from 1.996 to 2.0234 |
 | bias_ready_pulses | met | schematic | 1 (at least 1, at most 1) at tt; 4 values from 1 to 1 |
@@ -137,8 +134,8 @@ and `signoff/rectreg_amplifier.toml`.
 
 The macro simulates 142 MOS devices in each comparator and 50 in the
 amplifier (merged extractions), 8 in the bridge, and the schematic ladder and
-bias. The clean-clone run of `bash .ci/run` above took 2394 s of wall time
-and 279 processor-minutes on 8 cores, over the 180 processor-minutes that CI
+bias. The clean-clone run of `bash .ci/run` above took 2659 s of wall time
+and 317 processor-minutes on 8 cores, over the 180 processor-minutes that CI
 may spend; this stands in `signoff/pending` as ci_processor_time. Most of it
 is the sign-off of the whole macro. `bash .ci/run` prints its wall time and
 its processor time at the end.
