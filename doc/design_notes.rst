@@ -655,8 +655,13 @@ that a 5.0 V skip cycle of up to 14 us leaves two burst starts in the reach,
 the efficiency runs 20 us instead of 16 and the start-up runs 34 us instead
 of 30. Run again alone (signoff sim, extracted), function at ss_hot and
 5 mA reads 3.3059 V, efficiency at ff_cold 81.37 percent, and start-up at
-ss_hot and 1 mA settles (bias 5.49 us, first driven pulse 9.08 us). A
-second cycle detector, which cut the rail
+ss_hot and 1 mA settles (bias 5.49 us, first driven pulse 9.08 us). Two
+clean-clone runs of the tree with these lengths met 36 and 34 of the 50
+rows. The second refused the ss_hot trim extreme at 5.0 V and 5 mA
+(-0.241 mV/us over 8 us of bursty ripple) and the start-up at ss_cold,
+5.0 V and 0.1 mA (-1.662 mV/us, fewer than two skip bursts in its window),
+which the first had settled, so vout_trimmed and startup_overshoot_5v stay
+listed. A second cycle detector, which cut the rail
 where its means over RF periods rose through their mean, was tried and
 withdrawn: it cut the 5.0 V, 5 mA rails into cycles of about 0.6 us set by
 the pulse pattern and refused the load-step run at tt and 5.0 V

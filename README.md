@@ -72,12 +72,16 @@ over its window; every row not met stands in `signoff/pending` with its
 figures and reason. Figures of whole-macro runs vary between clean clones by
 a few tenths of a percent, and runs near the 0.2 mV/us settling limit can
 pass in one clone and be refused in another (design notes, section 2.4).
+vout_trimmed and startup_overshoot_5v are met in this run but stay listed,
+because the clean-clone run of the same tree after it refused one of their
+runs as unsettled (the ss_hot trim at 5.0 V and 5 mA, and the start-up at
+ss_cold, 5.0 V and 0.1 mA).
 
 | Row | Status | View | Figure (limit, worst corner, spread) |
 |---|---|---|---|
 | function_typical | met | extracted core, schematic ladder and bias | 3.31704 V (at least 3.2505, at most 3.3495) at tt iload=2.5m |
 | function_corners | met | extracted core, schematic ladder and bias | 3.3222 V (at least 3.201, at most 3.399) at ff_cold iload=5m; 8 values from 3.3049 to 3.3222 |
-| vout_trimmed | met | extracted core, schematic ladder and bias | 3.31078 V (at least 3.2505, at most 3.3495) at tt; 16 values from 3.2921 to 3.3108 |
+| vout_trimmed | met, listed | extracted core, schematic ladder and bias | 3.31078 V (at least 3.2505, at most 3.3495) at tt; 16 values from 3.2921 to 3.3108 |
 | untrimmed_in_span | met | extracted core, schematic ladder and bias | 0.96633 % (at least -6, at most 6) at tt sample 8; 8 values from 0.25605 to 0.96633 |
 | trim_step | met | extracted amplifier, schematic ladder | 0.39527 % (at most 0.4) at ss_cold; 4 values from 0.39509 to 0.39527 |
 | trim_span_down | met | extracted amplifier, schematic ladder | 6.10174 % (at least 6) at ss_hot; 4 values from 6.1017 to 6.1098 |
@@ -100,7 +104,7 @@ pass in one clone and be refused in another (design notes, section 2.4).
 | trim_mc_low_full | met | extracted core, schematic ladder and bias | 3.28286 V (at least 3.2505, at most 3.3495) at tt sample 5; 8 values from 3.2829 to 3.2998 |
 | well_forward | pending | extracted core, schematic ladder and bias | 1 of 4 runs gave no value: at ss_hot iload=5m vdd=4.0, the post of bench efficiency exited with 1: measure failed: rail unsettled: 0.557 mV/us over the window |
 | well_forward_5v | pending | extracted core, schematic ladder and bias | 0.399139 V (at most 0.3) at ss_cold iload=5m vdd=5.0; 4 values from 0.28972 to 0.39914, 3 outside |
-| startup_overshoot_5v | met | extracted core, schematic ladder and bias | 0.394923 % (at most 1) at ss_hot iload=0.1m vdd=5.0; 4 values from 0.10563 to 0.39492 |
+| startup_overshoot_5v | met, listed | extracted core, schematic ladder and bias | 0.394923 % (at most 1) at ss_hot iload=0.1m vdd=5.0; 4 values from 0.10563 to 0.39492 |
 | bridge_passive_rail | met | extracted | 2.51537 V (at least 2.5) at ss_hot vdd=4.0; 4 values from 2.5154 to 2.8327 |
 | bridge_offstate | met | extracted | 0.147893 uA (at least -10, at most 10) at ss_hot vdd=5.0; 4 values from -0.033153 to 0.14789 |
 | conduction_rise | met | extracted | 5.26497 pC (at least 0) at ss_cold vdd=4.0; 4 values from 5.265 to 12.815 |
