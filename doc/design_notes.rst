@@ -661,7 +661,12 @@ rows. The second refused the ss_hot trim extreme at 5.0 V and 5 mA
 (-0.241 mV/us over 8 us of bursty ripple) and the start-up at ss_cold,
 5.0 V and 0.1 mA (-1.662 mV/us, fewer than two skip bursts in its window),
 which the first had settled, so vout_trimmed and startup_overshoot_5v stay
-listed. A second cycle detector, which cut the rail
+listed. A third clean-clone run, with those two rows listed, settled every
+trim extreme but refused function at ss_cold, 4.0 V and 5 mA at
+-0.271 mV/us, with the rail within 1.3 mV of 3.305 V from 13 us on, so
+function_corners is listed again too. The loop's residual wander of about
+1 mV over 5 us lies close to what the 0.2 mV/us bound allows over an 8 us
+window. A second cycle detector, which cut the rail
 where its means over RF periods rose through their mean, was tried and
 withdrawn: it cut the 5.0 V, 5 mA rails into cycles of about 0.6 us set by
 the pulse pattern and refused the load-step run at tt and 5.0 V

@@ -72,15 +72,15 @@ over its window; every row not met stands in `signoff/pending` with its
 figures and reason. Figures of whole-macro runs vary between clean clones by
 a few tenths of a percent, and runs near the 0.2 mV/us settling limit can
 pass in one clone and be refused in another (design notes, section 2.4).
-vout_trimmed and startup_overshoot_5v are met in this run but stay listed,
-because the clean-clone run of the same tree after it refused one of their
-runs as unsettled (the ss_hot trim at 5.0 V and 5 mA, and the start-up at
-ss_cold, 5.0 V and 0.1 mA).
+vout_trimmed, startup_overshoot_5v and function_corners are met in this run
+but stay listed, because a later clean-clone run refused one of their runs as
+unsettled (the ss_hot trim at 5.0 V and 5 mA, the start-up at ss_cold, 5.0 V
+and 0.1 mA, and function at ss_cold, 4.0 V and 5 mA).
 
 | Row | Status | View | Figure (limit, worst corner, spread) |
 |---|---|---|---|
 | function_typical | met | extracted core, schematic ladder and bias | 3.31704 V (at least 3.2505, at most 3.3495) at tt iload=2.5m |
-| function_corners | met | extracted core, schematic ladder and bias | 3.3222 V (at least 3.201, at most 3.399) at ff_cold iload=5m; 8 values from 3.3049 to 3.3222 |
+| function_corners | met, listed | extracted core, schematic ladder and bias | 3.3222 V (at least 3.201, at most 3.399) at ff_cold iload=5m; 8 values from 3.3049 to 3.3222 |
 | vout_trimmed | met, listed | extracted core, schematic ladder and bias | 3.31078 V (at least 3.2505, at most 3.3495) at tt; 16 values from 3.2921 to 3.3108 |
 | untrimmed_in_span | met | extracted core, schematic ladder and bias | 0.96633 % (at least -6, at most 6) at tt sample 8; 8 values from 0.25605 to 0.96633 |
 | trim_step | met | extracted amplifier, schematic ladder | 0.39527 % (at most 0.4) at ss_cold; 4 values from 0.39509 to 0.39527 |
