@@ -410,6 +410,9 @@ was rebuilt. Each is also a note in the design notes.
      - The netlist of the redrawn sheet has the same 152 devices with the
        same parameters and the same connectivity as before (compared device
        by device), and the comparator's sign-off passes (DRC, LVS, offset).
+       The redrawn sheet still reads as placed by a program (one strip of
+       stages, every PMOS on one line), so the item stays in the pending
+       list as schematic_comparator.
    * - B13
      - At ss_cold, 4.0 V and 1 mA from an empty rail, READY rises at 2.17 V,
        the comparators fire four late pulses that run backwards into the
