@@ -30,6 +30,8 @@ unsettled at some corners (section 3 and `signoff/pending`).
 
 The leaves are xschem schematics in `xschem/`, drawn stage by stage in
 signal-flow order, and the top level `spice/rectreg.spice` only wires them.
+The comparator's sheet still reads as placed by a program and is to be drawn
+again (`schematic_comparator` in `signoff/pending`).
 `make netlists` writes each leaf's netlist from its schematic with xschem.
 The bridge, the comparator and the amplifier are drawn by the Magic Tcl
 scripts in `layout/` (`make layout`, pictures in `doc/`), and `make extract`
@@ -62,7 +64,7 @@ comparators' reference inputs included, draws from VDD.
 ## 3 Results
 
 The table gives every row of `signoff/rectreg.toml` as the clean-clone run of
-`bash .ci/run` printed it on this tree (SIGNOFF OPEN, 36 of 50 rows met,
+`bash .ci/run` printed it on commit 261c777 (SIGNOFF OPEN, 36 of 50 rows met,
 2659 s of wall time on 8 cores); the column View says which netlists the
 figure comes from. The bridge, the comparator and the amplifier are simulated
 from their extracted layouts (capacitance only, fingers merged by `make
@@ -138,7 +140,7 @@ and `signoff/rectreg_amplifier.toml`.
 
 The macro simulates 142 MOS devices in each comparator and 50 in the
 amplifier (merged extractions), 8 in the bridge, and the schematic ladder and
-bias. The clean-clone run of `bash .ci/run` above took 2659 s of wall time
+bias. The clean-clone run of `bash .ci/run` named in section 3 took 2659 s of wall time
 and 317 processor-minutes on 8 cores, over the 180 processor-minutes that CI
 may spend; this stands in `signoff/pending` as ci_processor_time. Most of it
 is the sign-off of the whole macro. `bash .ci/run` prints its wall time and
