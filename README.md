@@ -55,7 +55,7 @@ The macro has the following pins.
 | VOUT | power out | Pass-device output, 3.30 V, 0 to 5 mA, 100 nF to VSS |
 | VDD | supply in | Control supply and rail sense, joined to VOUT at the capacitor |
 | VREF | input | 1.2 V reference, no DC current |
-| TRIM0 to TRIM4 | input | Trim code, TRIM4 the MSB, CMOS levels. The rail rises with the code; mid-code is 16 |
+| TRIM0 to TRIM4 | input | Trim code, TRIM4 the MSB, CMOS levels between VSS and VDD. A one from a lower logic supply can leave its switch on. The rail rises with the code, and mid-code is 16 |
 | VSS | ground | Substrate and ground |
 
 VOUT carries only the pass-device channels. Every control circuit, the
