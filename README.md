@@ -30,8 +30,8 @@ unsettled at some corners (section 3 and `signoff/pending`).
 
 The leaves are xschem schematics in `xschem/`, drawn stage by stage in
 signal-flow order, and the top level `spice/rectreg.spice` only wires them.
-The comparator's sheet still reads as placed by a program and is to be drawn
-again (`schematic_comparator` in `signoff/pending`).
+The comparator's sheet is read in five rows, left to right: sense, logic,
+timing, level shifters, then the output stage and the passive hold.
 `make netlists` writes each leaf's netlist from its schematic with xschem.
 The bridge, the comparator and the amplifier are drawn by the Magic Tcl
 scripts in `layout/` (`make layout`, pictures in `doc/`), and `make extract`
