@@ -403,22 +403,17 @@ was rebuilt. Each is also a note in the design notes.
        follow a stage from its neighbours.
      - The source of the largest leaf is hard to review.
      - Drawn by hand in thirteen stages from bias to passive hold, on five
-       rows in signal-flow order, with stacks drawn as stacks, latches and
-       level shifters crossed, and labels for pins, supplies, bias and the
-       control lines that pass between stages.
+       rows in signal-flow order (sense, logic, timing, level shifters,
+       output stage and passive hold), with stacks drawn as stacks, latches
+       and level shifters crossed, and labels for pins, supplies, bias and
+       the control lines that pass between stages.
      - The netlist of a first redraw had the same 152 devices with the
        same parameters and the same connectivity as before (compared device
        by device), and the comparator's sign-off passed (DRC, LVS, offset).
        That redraw still read as placed by a program (one strip of stages
        about 14000 units wide, every PMOS on one line under a common rail).
-       It was drawn again on a sheet of five rows about 3300 units wide:
-       sense (bias, threshold shift, turn-on and turn-off sense), logic
-       (inputs, arm latch, on latch), timing (blanking, drain-seen and
-       turn-off arm latches, pull-down drive), level shifters 1 and 2,
-       then the output stage and the passive hold. Each stage is wired
-       left to right, stacks stand at their own heights, each latch has
-       its keeper drawn under it and fed back, and supplies are labels at
-       each device. Its netlist again has the same 152 devices, parameters
+       The sheet drawn again on five rows, about 3300 units wide, with
+       each keeper under its latch, again has the same 152 devices, parameters
        and port order, with a one-to-one map of nets (compared device by
        device, and by netgen against the previous netlist: circuits match
        uniquely), and the comparator's sign-off ends in SIGNOFF PASS (DRC,
